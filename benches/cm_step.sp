@@ -1,0 +1,19 @@
+* cm_step: output common mode after a 20 mV step on the reference pin
+
+.include benches/frontend.spice
+.option reltol=1e-5 method=gear
+
+vdd vdd 0 {vdd}
+vcm vcmpin 0 pwl(0 1.5 100n 1.5 101n 1.52)
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+xfe vdd 0 pdp pdn outp outn vcmpin ibias frontend
+iph pdn pdp dc 0
+
+.control
+set num_threads=1
+tran 0.1n 1.1u 0 0.2n
+let cm = (v(outp) + v(outn)) / 2
+wrdata cm_step.txt cm
+.endc
+.end

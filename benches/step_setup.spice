@@ -1,0 +1,10 @@
+* step_setup: the tia_step circuit, a 10 uA balanced step at 100 ns with a 1 ns edge
+
+.include benches/frontend.spice
+
+vdd vdd 0 {vdd}
+vcm vcmpin 0 1.5
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+xfe vdd 0 pdp pdn outp outn vcmpin ibias frontend
+iph pdn pdp pwl(0 -5u 100n -5u 101n 5u)

@@ -1,0 +1,18 @@
+* tia_noise: input-referred current noise of the balanced input
+
+.include benches/frontend.spice
+
+vdd vdd 0 {vdd}
+vcm vcmpin 0 1.5
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+xfe vdd 0 pdp pdn outp outn vcmpin ibias frontend
+iph pdn pdp dc 0 ac 1
+
+.control
+set num_threads=1
+noise v(outp,outn) iph dec 40 100 1g
+setplot noise1
+wrdata tia_noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,19 @@
+* tia_pulse: 64-bit photocurrent pulse train
+
+.include benches/frontend.spice
+.include benches/pulse_source.spice
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vcm vcmpin 0 1.5
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+xfe vdd 0 pdp pdn outp outn vcmpin ibias frontend
+
+.control
+set num_threads=1
+tran 0.2n 3.45u 0 0.5n
+let vd = v(outp) - v(outn)
+wrdata tia_pulse.txt vd
+.endc
+.end

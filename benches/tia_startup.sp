@@ -1,0 +1,20 @@
+* tia_startup: output common mode after a supply ramp
+
+.include benches/frontend.spice
+.option method=gear reltol=1e-4
+
+* supply and bias current ramp together over 1 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+vcm vcmpin 0 1.5
+ibias vdd ibias pwl(0 0 1u 10u)
+ribias vdd ibias 10meg
+xfe vdd 0 pdp pdn outp outn vcmpin ibias frontend
+iph pdn pdp dc 0
+
+.control
+set num_threads=1
+tran 1n 10u 0 5n
+let cm = (v(outp) + v(outn)) / 2
+wrdata tia_startup.txt cm
+.endc
+.end

@@ -1,0 +1,19 @@
+* tia_supply: idle supply current, from a transient
+
+.include benches/frontend.spice
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vcm vcmpin 0 1.5
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+xfe vdd 0 pdp pdn outp outn vcmpin ibias frontend
+iph pdn pdp dc 0
+
+.control
+set num_threads=1
+tran 1n 2u 0 5n
+let idd = -i(vdd)
+wrdata tia_supply.txt idd
+.endc
+.end

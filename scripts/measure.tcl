@@ -1,0 +1,202 @@
+# Waveform measurements for the inctia benches
+
+namespace eval measure {}
+
+# read whitespace columns written by ngspice wrdata; every row must be numeric
+proc measure::table {path columns} {
+    if {![file readable $path]} { error "measure: no data file $path" }
+    set handle [open $path]
+    set rows {}
+    set number 0
+    foreach line [split [read $handle] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} { continue }
+        if {[llength $words] != $columns} {
+            close $handle
+            error "measure: $path line $number has [llength $words] columns, not $columns"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+                close $handle
+                error "measure: $path line $number: '$word' is no number"
+            }
+        }
+        lappend rows $words
+    }
+    close $handle
+    if {[llength $rows] < 2} { error "measure: $path holds fewer than two rows" }
+    return $rows
+}
+
+# pick two columns of a table as x and y lists
+proc measure::columns {rows xcolumn ycolumn} {
+    set xs {}
+    set ys {}
+    foreach row $rows {
+        lappend xs [lindex $row $xcolumn]
+        lappend ys [lindex $row $ycolumn]
+    }
+    return [list $xs $ys]
+}
+
+# linear interpolation of y at x0; x must rise
+proc measure::at {xs ys x0} {
+    set count [llength $xs]
+    if {$x0 < [lindex $xs 0] || $x0 > [lindex $xs end]} {
+        error "measure: $x0 lies outside the data, [lindex $xs 0] to [lindex $xs end]"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$x1 >= $x0} {
+            set x [lindex $xs [expr {$i - 1}]]
+            set y [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            if {$x1 == $x} { return $y1 }
+            return [expr {$y + ($y1 - $y) * ($x0 - $x) / ($x1 - $x)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# first frequency above fref where the magnitude falls 3 dB below its value at fref
+proc measure::f3db {freqs mags fref} {
+    set reference [measure::at $freqs $mags $fref]
+    if {$reference <= 0} { error "measure: no transfer at $fref Hz" }
+    set limit [expr {$reference / sqrt(2.0)}]
+    set count [llength $freqs]
+    for {set i 1} {$i < $count} {incr i} {
+        set f [lindex $freqs $i]
+        if {$f <= $fref} { continue }
+        set m [lindex $mags $i]
+        if {$m < $limit} {
+            set f0 [lindex $freqs [expr {$i - 1}]]
+            set m0 [lindex $mags [expr {$i - 1}]]
+            set share [expr {($m0 - $limit) / ($m0 - $m)}]
+            return [expr {exp(log($f0) + $share * (log($f) - log($f0)))}]
+        }
+    }
+    error "measure: the magnitude never falls 3 dB below its value at $fref Hz"
+}
+
+# start level, final level and step size of a step that begins at tstep; the
+# final level is the mean of the last 5 % of the window, so a drifting tail fails
+proc measure::levels {times values tstep} {
+    set initial [measure::at $times $values $tstep]
+    set stop [lindex $times end]
+    set final [measure::mean $times $values [expr {$stop - 0.05 * ($stop - $tstep)}] $stop]
+    set change [expr {$final - $initial}]
+    if {$change == 0} { error "measure: the output does not move" }
+    return [list $initial $final $change]
+}
+
+# overshoot past the final level, in percent of the step; zero when none
+proc measure::overshoot {times values tstep} {
+    lassign [measure::levels $times $values $tstep] initial final change
+    set worst 0.0
+    foreach t $times v $values {
+        if {$t < $tstep} { continue }
+        set beyond [expr {($v - $final) / $change}]
+        if {$beyond > $worst} { set worst $beyond }
+    }
+    return [expr {100.0 * $worst}]
+}
+
+# time from tstep to the last exit from a band of share times the step around the final level
+proc measure::settle {times values tstep share} {
+    lassign [measure::levels $times $values $tstep] initial final change
+    set band [expr {abs($change) * $share}]
+    set outside -1
+    set count [llength $times]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $times $i] < $tstep} { continue }
+        if {abs([lindex $values $i] - $final) > $band} { set outside $i }
+    }
+    if {$outside < 0} { return 0.0 }
+    if {$outside == $count - 1} { error "measure: the output is outside the band at the end" }
+    set t0 [lindex $times $outside]
+    set t1 [lindex $times [expr {$outside + 1}]]
+    set e0 [expr {abs([lindex $values $outside] - $final)}]
+    set e1 [expr {abs([lindex $values [expr {$outside + 1}]] - $final)}]
+    return [expr {$t0 + ($t1 - $t0) * ($e0 - $band) / ($e0 - $e1) - $tstep}]
+}
+
+# time after tstart until the signal stays within band of target
+proc measure::stays_within {times values tstart target band} {
+    set last $tstart
+    foreach t $times v $values {
+        if {$t < $tstart} { continue }
+        if {abs($v - $target) > $band} { set last $t }
+    }
+    if {$last == [lindex $times end]} { error "measure: the signal is still outside the band at the end" }
+    return [expr {$last - $tstart}]
+}
+
+# value at x inside the segment from point i-1 to point i
+proc measure::inside {xs ys i x} {
+    set xa [lindex $xs [expr {$i - 1}]]
+    set xb [lindex $xs $i]
+    set ya [lindex $ys [expr {$i - 1}]]
+    set yb [lindex $ys $i]
+    if {$xb == $xa} { return $yb }
+    return [expr {$ya + ($yb - $ya) * ($x - $xa) / ($xb - $xa)}]
+}
+
+# mean of y over x from x0 to x1
+proc measure::mean {xs ys x0 x1} {
+    if {$x1 <= $x0} { error "measure: empty interval" }
+    if {$x0 < [lindex $xs 0] || $x1 > [lindex $xs end]} { error "measure: the data do not cover $x0 to $x1" }
+    set area 0.0
+    set count [llength $xs]
+    for {set i 1} {$i < $count} {incr i} {
+        set a [expr {max([lindex $xs [expr {$i - 1}]], $x0)}]
+        set b [expr {min([lindex $xs $i], $x1)}]
+        if {$b <= $a} { continue }
+        set area [expr {$area + ($b - $a) * ([measure::inside $xs $ys $i $a] + [measure::inside $xs $ys $i $b]) / 2.0}]
+    }
+    return [expr {$area / ($x1 - $x0)}]
+}
+
+# rms over a band of a density given per root hertz, exact for a density linear between points
+proc measure::integrate_rms {freqs density f0 f1} {
+    if {$f0 < [lindex $freqs 0] || $f1 > [lindex $freqs end]} {
+        error "measure: the spectrum does not cover $f0 to $f1 Hz"
+    }
+    set power 0.0
+    set count [llength $freqs]
+    for {set i 1} {$i < $count} {incr i} {
+        set a [expr {max([lindex $freqs [expr {$i - 1}]], $f0)}]
+        set b [expr {min([lindex $freqs $i], $f1)}]
+        if {$b <= $a} { continue }
+        set da [measure::inside $freqs $density $i $a]
+        set db [measure::inside $freqs $density $i $b]
+        set power [expr {$power + ($b - $a) * ($da * $da + $da * $db + $db * $db) / 3.0}]
+    }
+    return [expr {sqrt($power)}]
+}
+
+# levels of a bit train sampled at each bit's end: swing over input swing, and worst error
+proc measure::bit_levels {times values bits start period}  {
+    set highs {}
+    set lows {}
+    set samples {}
+    set index 0
+    foreach bit $bits {
+        incr index
+        set t [expr {$start + $index * $period - 0.02 * $period}]
+        set v [measure::at $times $values $t]
+        lappend samples [list $bit $v]
+        if {$bit} { lappend highs $v } else { lappend lows $v }
+    }
+    if {[llength $highs] == 0 || [llength $lows] == 0} { error "measure: the pattern needs both bit values" }
+    set high [expr {[tcl::mathop::+ {*}$highs] / [llength $highs]}]
+    set low [expr {[tcl::mathop::+ {*}$lows] / [llength $lows]}]
+    set swing [expr {$high - $low}]
+    set worst 0.0
+    foreach sample $samples {
+        lassign $sample bit v
+        set error [expr {abs($v - ($bit ? $high : $low)) / abs($swing)}]
+        if {$error > $worst} { set worst $error }
+    }
+    return [list $swing [expr {100.0 * $worst}]]
+}

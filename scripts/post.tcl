@@ -1,0 +1,81 @@
+#!/usr/bin/env tclsh
+# Figures of the inctia benches from the data their decks wrote
+
+source [file join [file dirname [info script]] measure.tcl]
+
+proc data {name} {
+    if {![info exists ::env(SIGNOFF_DIR)]} { error "post: SIGNOFF_DIR is not set" }
+    return [file join $::env(SIGNOFF_DIR) $name]
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc wave {name} {
+    return [measure::columns [measure::table [data $name] 2] 0 1]
+}
+
+proc pattern {} {
+    set handle [open [file join [file dirname [info script]] .. benches pulse_bits.txt]]
+    set bits [string trim [read $handle]]
+    close $handle
+    if {![regexp {^[01]+$} $bits]} { error "post: pulse_bits.txt holds no bit pattern" }
+    return [split $bits ""]
+}
+
+# bench timing, shared with the decks
+set step_start 100e-9
+set pulse_start 200e-9
+set pulse_period 50e-9
+set ramp_end 1e-6
+
+switch -- [lindex $argv 0] {
+    tia_ac {
+        lassign [wave tia_ac.txt] freqs zt
+        figure zt_1mhz_kohm [expr {[measure::at $freqs $zt 1e6] / 1e3}]
+        figure f3db_mhz [expr {[measure::f3db $freqs $zt 1e6] / 1e6}]
+    }
+    tia_noise {
+        lassign [wave tia_noise.txt] freqs density
+        figure in_rms_na [expr {[measure::integrate_rms $freqs $density 1e3 40e6] * 1e9}]
+        figure in_10mhz_pa [expr {[measure::at $freqs $density 10e6] * 1e12}]
+    }
+    ota_gain {
+        lassign [wave ota_gain.txt] freqs gain
+        figure a0_db [expr {20 * log10([measure::at $freqs $gain 10])}]
+    }
+    tia_step {
+        lassign [wave tia_step.txt] times vd
+        figure overshoot_pct [measure::overshoot $times $vd $step_start]
+        figure settle_ns [expr {[measure::settle $times $vd $step_start 1e-3] * 1e9}]
+    }
+    tia_pulse {
+        lassign [wave tia_pulse.txt] times vd
+        lassign [measure::bit_levels $times $vd [pattern] $pulse_start $pulse_period] swing error
+        figure zt_kohm [expr {$swing / 10e-6 / 1e3}]
+        figure error_pct $error
+    }
+    tia_startup {
+        lassign [wave tia_startup.txt] times cm
+        figure cm_settle_us [expr {[measure::stays_within $times $cm $ramp_end 1.5 0.05] * 1e6}]
+    }
+    tia_supply {
+        lassign [wave tia_supply.txt] times current
+        figure idd_ma [expr {[measure::mean $times $current 1e-6 2e-6] * 1e3}]
+    }
+    booster_step {
+        foreach loop {ncas_p ncas_n pcas_p pcas_n} {
+            lassign [wave booster_$loop.txt] times v
+            figure ${loop}_overshoot_pct [measure::overshoot $times $v $step_start]
+        }
+    }
+    cm_step {
+        lassign [wave cm_step.txt] times cm
+        figure overshoot_pct [measure::overshoot $times $cm $step_start]
+    }
+    default {
+        puts stderr "usage: post.tcl BENCH"
+        exit 2
+    }
+}

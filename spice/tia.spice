@@ -1,0 +1,26 @@
+* tia: fully differential photocurrent transimpedance amplifier
+
+.include spice/ota_amp.spice
+
+* feedback from an output to an input: about 10.4 kOhm of rsil in four strips, 0.33 pF of cap_cmim
+.subckt feedback out in vss
+xrf1 out rf1 vss rsil w=0.7u l=266.7u b=0
+xrf2 rf1 rf2 vss rsil w=0.7u l=266.7u b=0
+xrf3 rf2 rf3 vss rsil w=0.7u l=266.7u b=0
+xrf4 rf3 in vss rsil w=0.7u l=266.7u b=0
+xcf out in cap_cmim w=14.7u l=14.7u m=1
+.ends
+
+.subckt tia vdd vss inp inn outp outn vcm ibias
+xamp vdd vss inp inn outp outn ibias vbp vbnc vbpc vcmfb vrefn vrefn vrefp vrefp ota_amp
+xcmfb vdd vss outp outn vcm vcmfb ibias vbp vbnc vbpc cmfb
+xbias vdd vss ibias vcm vbnc vbp vbpc vrefn vrefp bias
+
+* feedback, outn to inp and outp to inn
+xfb_p outn inp vss feedback
+xfb_n outp inn vss feedback
+
+* wire loads, input summing nodes
+xcw_inp inp vss cparasitic c=20f
+xcw_inn inn vss cparasitic c=20f
+.ends

@@ -1,0 +1,310 @@
+#!/usr/bin/env tclsh
+# Tests of the bench measurements
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+
+set passed 0
+set failed 0
+set missed 0
+set failures {}
+
+# cases that fail today and stay listed, one name a line
+set misses {}
+set handle [open [file join $here misses.txt]]
+foreach line [split [read $handle] \n] {
+    set line [string trim $line]
+    if {$line ne "" && [string index $line 0] ne "#"} { lappend misses [lindex $line 0] }
+}
+close $handle
+
+# run one case: the body returns 1 when the case holds
+proc case {name body} {
+    set ok [catch {uplevel 1 $body} result]
+    set held [expr {$ok == 0 && $result eq "1"}]
+    if {$held} {
+        incr ::passed
+        puts "pass  $name"
+    } elseif {$name in $::misses} {
+        incr ::missed
+        puts "miss  $name (listed): $result"
+    } else {
+        incr ::failed
+        lappend ::failures $name
+        puts "FAIL  $name: $result"
+    }
+}
+
+# a case holds when the script raises an error
+proc fails {script} {
+    return [catch {uplevel 1 $script}]
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} { return 1 }
+    return "got $value, expected $expected within $tolerance"
+}
+
+# waveforms with a known answer
+proc log_grid {start stop per_decade} {
+    set points {}
+    set count [expr {int(round(log10($stop / $start) * $per_decade))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend points [expr {$start * pow(10, double($i) / $per_decade)}]
+    }
+    return $points
+}
+
+proc single_pole {freqs pole gain} {
+    set mags {}
+    foreach f $freqs { lappend mags [expr {$gain / sqrt(1 + pow($f / $pole, 2))}] }
+    return $mags
+}
+
+# second-order step response, damping zeta, natural frequency wn, from v0 to v1 at t0
+proc second_order {t0 v0 v1 zeta wn stop step} {
+    set times {}
+    set values {}
+    set wd [expr {$wn * sqrt(1 - $zeta * $zeta)}]
+    set phi [expr {acos($zeta)}]
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + $step}]} {
+        lappend times $t
+        if {$t < $t0} { lappend values $v0; continue }
+        set x [expr {$t - $t0}]
+        set shape [expr {1 - exp(-$zeta * $wn * $x) * sin($wd * $x + $phi) / sqrt(1 - $zeta * $zeta)}]
+        lappend values [expr {$v0 + ($v1 - $v0) * $shape}]
+    }
+    return [list $times $values]
+}
+
+proc first_order {t0 v0 v1 tau stop step} {
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + $step}]} {
+        lappend times $t
+        if {$t < $t0} { lappend values $v0; continue }
+        lappend values [expr {$v1 + ($v0 - $v1) * exp(-($t - $t0) / $tau)}]
+    }
+    return [list $times $values]
+}
+
+proc write_case {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+puts "measure tests"
+
+# bandwidth
+set freqs [log_grid 1e5 1e9 40]
+case f3db_single_pole {
+    near [expr {[measure::f3db $freqs [single_pole $freqs 50e6 2e4] 1e6] / 1e6}] 50.0 0.5
+}
+case f3db_gain_does_not_matter {
+    near [expr {[measure::f3db $freqs [single_pole $freqs 50e6 1.0] 1e6] / 1e6}] 50.0 0.5
+}
+case f3db_no_rolloff_fails {
+    fails { measure::f3db $freqs [single_pole $freqs 5e9 1.0] 1e6 }
+}
+case at_outside_fails {
+    fails { measure::at {1 2 3} {1 2 3} 4 }
+}
+case at_interpolates {
+    near [measure::at {1 2 3} {10 20 40} 2.5] 30.0 1e-9
+}
+
+# step overshoot: zeta 0.5 gives exp(-pi zeta / sqrt(1 - zeta^2)) = 16.30 %
+lassign [second_order 100e-9 0.0 0.2 0.5 [expr {2 * 3.14159265 * 50e6}] 2e-6 0.1e-9] times rising
+case overshoot_rising {
+    near [measure::overshoot $times $rising 100e-9] 16.30 0.2
+}
+lassign [second_order 100e-9 0.2 0.0 0.5 [expr {2 * 3.14159265 * 50e6}] 2e-6 0.1e-9] times falling
+case overshoot_falling {
+    near [measure::overshoot $times $falling 100e-9] 16.30 0.2
+}
+case overshoot_none_is_zero {
+    lassign [first_order 100e-9 0.0 0.2 10e-9 2e-6 0.1e-9] t v
+    near [measure::overshoot $t $v 100e-9] 0.0 1e-9
+}
+case overshoot_flat_fails {
+    fails { measure::overshoot {0 1e-9 2e-9} {1 1 1} 0.5e-9 }
+}
+
+# settling of a single pole to 0.1 %: tau ln(1000) = 6.908 tau
+lassign [first_order 100e-9 0.0 0.2 10e-9 2e-6 0.05e-9] times rising
+case settle_rising {
+    near [expr {[measure::settle $times $rising 100e-9 1e-3] * 1e9}] 69.08 0.2
+}
+lassign [first_order 100e-9 0.2 0.0 10e-9 2e-6 0.05e-9] times falling
+case settle_falling {
+    near [expr {[measure::settle $times $falling 100e-9 1e-3] * 1e9}] 69.08 0.2
+}
+case settle_tail_counts {
+    # a late 1 % bump at 1 us must set the settling time
+    set bumped {}
+    foreach t $times v $rising { lappend bumped [expr {abs($t - 1e-6) < 2e-9 ? $v * 1.01 : $v}] }
+    near [expr {[measure::settle $times $bumped 100e-9 1e-3] * 1e9}] 902.0 1.0
+}
+case settle_unsettled_fails {
+    lassign [first_order 100e-9 0.0 0.2 1e-6 2e-6 1e-9] t v
+    set v [lreplace $v end end [expr {[lindex $v end] + 0.01}]]
+    fails { measure::settle $t $v 100e-9 1e-3 }
+}
+
+# supply ramp: settles into the band 50 mV wide 1.5 us after the ramp
+case stays_within_known {
+    lassign [first_order 1e-6 0.0 1.5 [expr {1.5e-6 / log(1.5 / 0.05)}] 10e-6 1e-9] t v
+    near [expr {[measure::stays_within $t $v 1e-6 1.5 0.05] * 1e6}] 1.5 0.01
+}
+case stays_within_never_fails {
+    fails { measure::stays_within {0 1 2} {0 0 0} 0.5 1.5 0.05 }
+}
+
+# mean and noise
+case mean_of_ramp {
+    near [measure::mean {0 1 2} {0 1 2} 0.5 1.5] 1.0 1e-9
+}
+case noise_flat_density {
+    # 1 pA/rtHz from 1 kHz to 40 MHz gives 6.3245 nA
+    set grid [log_grid 100 1e9 20]
+    set density {}
+    foreach f $grid { lappend density 1e-12 }
+    near [expr {[measure::integrate_rms $grid $density 1e3 40e6] * 1e9}] 6.3245 0.01
+}
+case noise_rising_density {
+    # density rising as f: integral of f^2 from 0 to F is F^3/3
+    set grid {}
+    for {set f 0.0} {$f <= 40e6} {set f [expr {$f + 1e5}]} { lappend grid $f }
+    set density {}
+    foreach f $grid { lappend density [expr {1e-20 * $f}] }
+    near [measure::integrate_rms $grid $density 0 40e6] [expr {1e-20 * sqrt(pow(40e6, 3) / 3)}] 1e-15
+}
+case noise_short_spectrum_fails {
+    fails { measure::integrate_rms {1e4 1e7} {1 1} 1e3 40e6 }
+}
+
+# bit levels: swing 0.2 V, one bit off by 2 mV, so the worst error is 1 %
+proc bit_wave {bits levels} {
+    set times {}
+    set values {}
+    set index 0
+    foreach bit $bits level $levels {
+        set t0 [expr {200e-9 + $index * 50e-9}]
+        lappend times [expr {$t0 + 1e-9}] [expr {$t0 + 49.9e-9}]
+        lappend values $level $level
+        incr index
+    }
+    return [list $times $values]
+}
+set bits {0 1 1 0 1 0}
+case bit_levels_error_last {
+    lassign [bit_wave $bits {-0.1 0.1 0.1 -0.1 0.1 -0.098}] t v
+    lassign [measure::bit_levels $t $v $bits 200e-9 50e-9] swing error
+    near $error 0.67 0.02
+}
+case bit_levels_error_first {
+    lassign [bit_wave $bits {-0.098 0.1 0.1 -0.1 0.1 -0.1}] t v
+    lassign [measure::bit_levels $t $v $bits 200e-9 50e-9] swing error
+    near $error 0.67 0.02
+}
+case bit_levels_swing_sign {
+    lassign [bit_wave $bits {0.1 -0.1 -0.1 0.1 -0.1 0.1}] t v
+    lassign [measure::bit_levels $t $v $bits 200e-9 50e-9] swing error
+    near $swing -0.2 1e-6
+}
+case bit_levels_one_value_fails {
+    lassign [bit_wave {1 1 1} {0.1 0.1 0.1}] t v
+    fails { measure::bit_levels $t $v {1 1 1} 200e-9 50e-9 }
+}
+
+# data files
+set cases [file join $here cases]
+case table_reads_wrdata {
+    expr {[llength [measure::table [file join $cases wrdata_good.txt] 2]] == 3}
+}
+case table_garbled_fails {
+    fails { measure::table [file join $cases wrdata_garbled.txt] 2 }
+}
+case table_columns_fail {
+    fails { measure::table [file join $cases wrdata_good.txt] 3 }
+}
+case table_missing_fails {
+    fails { measure::table [file join $cases no_such_file.txt] 2 }
+}
+case table_empty_fails {
+    fails { measure::table [file join $cases wrdata_empty.txt] 2 }
+}
+
+# the bench post-processor must fail on a garbled or missing run
+proc post {bench folder} {
+    set env_before [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $::here .. scripts post.tcl] $bench 2>@1} output]
+    array unset ::env SIGNOFF_DIR
+    array set ::env $env_before
+    return [list $status $output]
+}
+case post_step_known_answer {
+    set folder [file join [pwd] build tests step_run]
+    file mkdir $folder
+    lassign [second_order 100e-9 0.0 0.2 0.5 [expr {2 * 3.14159265 * 50e6}] 2.1e-6 0.1e-9] t v
+    set text ""
+    foreach a $t b $v { append text [format " %.6e %.9e\n" $a $b] }
+    write_case [file join $folder tia_step.txt] $text
+    lassign [post tia_step $folder] status output
+    if {$status} { return "post failed: $output" }
+    regexp {overshoot_pct = (\S+)} $output -> overshoot
+    regexp {settle_ns = (\S+)} $output -> settle
+    expr {abs($overshoot - 16.3) < 0.3 && $settle > 0 && $settle < 200}
+}
+case post_missing_run_fails {
+    lindex [post tia_step [file join $cases no_such_run]] 0
+}
+case post_garbled_run_fails {
+    lindex [post tia_ac [file join $cases garbled_run]] 0
+}
+
+# the ota_gain method must read a known amplifier's gain, not gm times Rf
+proc feedback_subckt {} {
+    set handle [open [file join $::here .. spice tia.spice]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {(?s)\.subckt feedback .*?\.ends} $text block]} { error "no feedback subcircuit in tia.spice" }
+    return $block
+}
+
+proc ota_gain_with {gain} {
+    set folder [file join [pwd] build tests ota_gain_$gain]
+    file mkdir $folder
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set handle [open [file join $::here .. benches ota_gain.sp]]
+    set bench [read $handle]
+    close $handle
+    set bench [string map [list ".include spice/tia.spice" ""] $bench]
+    set handle [open [file join $::here cases ota_ideal.spice]]
+    set ideal [read $handle]
+    close $handle
+    set deck "* ota_gain method test\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n"
+    append deck ".param vdd=3.3 gain_test=$gain\n$ideal\n[feedback_subckt]\n"
+    append deck [join [lrange [split $bench \n] 1 end] \n]
+    write_case [file join $folder deck.sp] $deck
+    set ::env(PDK) ihp-sg13g2
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} result]} { error "ngspice: $result" }
+    lassign [post ota_gain $folder] status output
+    if {$status} { error "post failed: $output" }
+    if {![regexp {a0_db = (\S+)} $output -> a0]} { error "no a0_db in: $output" }
+    return $a0
+}
+case ota_gain_method_80db {
+    near [ota_gain_with 1e4] 80.0 0.1
+}
+case ota_gain_method_60db {
+    near [ota_gain_with 1e3] 60.0 0.1
+}
+
+puts ""
+puts "measure: $passed passed, $failed failed, $missed listed misses"
+if {[llength $failures]} { puts "failed: $failures" }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

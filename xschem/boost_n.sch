@@ -1,0 +1,80 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {boost_n: typed out by xschem/gen_schematic.tcl from cells/boost_n.cir; edit that file, not this one} -40 -160 0 0 0.4 0.4 {}
+C {iopin.sym} -120 -60 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -120 -40 0 0 {name=p_vss lab=vss}
+C {iopin.sym} -120 -20 0 0 {name=p_in lab=in}
+C {iopin.sym} -120 0 0 0 {name=p_ref lab=ref}
+C {iopin.sym} -120 20 0 0 {name=p_out lab=out}
+C {iopin.sym} -120 40 0 0 {name=p_vbn lab=vbn}
+C {iopin.sym} -120 60 0 0 {name=p_vbp lab=vbp}
+C {iopin.sym} -120 80 0 0 {name=p_vbnc lab=vbnc}
+C {iopin.sym} -120 100 0 0 {name=p_vbpc lab=vbpc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=tail model=sg13_hv_pmos spiceprefix=X w=32u l=1u ng=4 m=1 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 30 0 0 {name=l_tail_d lab=tail}
+C {lab_pin.sym} 180 0 0 0 {name=l_tail_g lab=vbp}
+C {lab_pin.sym} 220 -30 0 0 {name=l_tail_s lab=vdd}
+C {lab_pin.sym} 220 0 0 0 {name=l_tail_b lab=vdd}
+T {tail source 4 units, 40 uA} 330 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=in model=sg13_hv_pmos spiceprefix=X w=20u l=0.45u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 30 0 0 {name=l_in_d lab=fold_out}
+C {lab_pin.sym} 880 0 0 0 {name=l_in_g lab=in}
+C {lab_pin.sym} 920 -30 0 0 {name=l_in_s lab=tail}
+C {lab_pin.sym} 920 0 0 0 {name=l_in_b lab=vdd}
+T {input pair 20 uA each, gm near 205 uS sets the unity-gain frequency with the output load} 1030 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=ref model=sg13_hv_pmos spiceprefix=X w=20u l=0.45u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 30 0 0 {name=l_ref_d lab=fold_mirror}
+C {lab_pin.sym} 1580 0 0 0 {name=l_ref_g lab=ref}
+C {lab_pin.sym} 1620 -30 0 0 {name=l_ref_s lab=tail}
+C {lab_pin.sym} 1620 0 0 0 {name=l_ref_b lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=sink_out model=sg13_hv_nmos spiceprefix=X w=16u l=1u ng=4 m=1 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 170 0 0 {name=l_sink_out_d lab=fold_out}
+C {lab_pin.sym} 180 200 0 0 {name=l_sink_out_g lab=vbn}
+C {lab_pin.sym} 220 230 0 0 {name=l_sink_out_s lab=vss}
+C {lab_pin.sym} 220 200 0 0 {name=l_sink_out_b lab=vss}
+T {folding sinks 4 units, 40 uA, leaves about 20 uA for each cascode branch} 330 170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=sink_mirror model=sg13_hv_nmos spiceprefix=X w=16u l=1u ng=4 m=1 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 170 0 0 {name=l_sink_mirror_d lab=fold_mirror}
+C {lab_pin.sym} 880 200 0 0 {name=l_sink_mirror_g lab=vbn}
+C {lab_pin.sym} 920 230 0 0 {name=l_sink_mirror_s lab=vss}
+C {lab_pin.sym} 920 200 0 0 {name=l_sink_mirror_b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=ncas_out model=sg13_hv_nmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 170 0 0 {name=l_ncas_out_d lab=out}
+C {lab_pin.sym} 1580 200 0 0 {name=l_ncas_out_g lab=vbnc}
+C {lab_pin.sym} 1620 230 0 0 {name=l_ncas_out_s lab=fold_out}
+C {lab_pin.sym} 1620 200 0 0 {name=l_ncas_out_b lab=vss}
+T {NMOS cascodes short and narrow to keep the fold pole above 600 MHz} 1730 170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=ncas_mirror model=sg13_hv_nmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 370 0 0 {name=l_ncas_mirror_d lab=mirror}
+C {lab_pin.sym} 180 400 0 0 {name=l_ncas_mirror_g lab=vbnc}
+C {lab_pin.sym} 220 430 0 0 {name=l_ncas_mirror_s lab=fold_mirror}
+C {lab_pin.sym} 220 400 0 0 {name=l_ncas_mirror_b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 0 {name=top_out model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 430 0 0 {name=l_top_out_d lab=top_out}
+C {lab_pin.sym} 880 400 0 0 {name=l_top_out_g lab=mirror}
+C {lab_pin.sym} 920 370 0 0 {name=l_top_out_s lab=vdd}
+C {lab_pin.sym} 920 400 0 0 {name=l_top_out_b lab=vdd}
+T {PMOS cascode mirror Keep the mirror devices small, because their gate load sets the mirror pole.} 1030 370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=top_mirror model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 430 0 0 {name=l_top_mirror_d lab=top_mirror}
+C {lab_pin.sym} 1580 400 0 0 {name=l_top_mirror_g lab=mirror}
+C {lab_pin.sym} 1620 370 0 0 {name=l_top_mirror_s lab=vdd}
+C {lab_pin.sym} 1620 400 0 0 {name=l_top_mirror_b lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=pcas_out model=sg13_hv_pmos spiceprefix=X w=16u l=0.5u ng=2 m=1 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 630 0 0 {name=l_pcas_out_d lab=out}
+C {lab_pin.sym} 180 600 0 0 {name=l_pcas_out_g lab=vbpc}
+C {lab_pin.sym} 220 570 0 0 {name=l_pcas_out_s lab=top_out}
+C {lab_pin.sym} 220 600 0 0 {name=l_pcas_out_b lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=pcas_mirror model=sg13_hv_pmos spiceprefix=X w=16u l=0.5u ng=2 m=1 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 630 0 0 {name=l_pcas_mirror_d lab=mirror}
+C {lab_pin.sym} 880 600 0 0 {name=l_pcas_mirror_g lab=vbpc}
+C {lab_pin.sym} 920 570 0 0 {name=l_pcas_mirror_s lab=top_mirror}
+C {lab_pin.sym} 920 600 0 0 {name=l_pcas_mirror_b lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=comp model=cap_cmim spiceprefix=X w=7.7u l=7.7u m=1}
+C {lab_pin.sym} 1600 570 0 0 {name=l_comp_c0 lab=out}
+C {lab_pin.sym} 1600 630 0 0 {name=l_comp_c1 lab=vss}
+T {output load about 90 fF, places the unity-gain frequency near 245 MHz with the cascode gate} 1730 570 0 0 0.25 0.25 {}

@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -20 {}
+T {@symname} 0 -40 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 125 0 0 0.25 0.25 {hcenter=true}
+L 4 -100 0 -80 0 {}
+T {vdd} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+L 4 -100 20 -80 20 {}
+T {vss} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+L 4 -100 40 -80 40 {}
+T {in} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=in dir=inout}
+L 4 -100 60 -80 60 {}
+T {ref} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=ref dir=inout}
+L 4 -100 80 -80 80 {}
+T {out} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=out dir=inout}
+L 4 80 0 100 0 {}
+T {vbn} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vbn dir=inout}
+L 4 80 20 100 20 {}
+T {vbp} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=vbp dir=inout}
+L 4 80 40 100 40 {}
+T {vbnc} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vbnc dir=inout}
+L 4 80 60 100 60 {}
+T {vbpc} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=vbpc dir=inout}
