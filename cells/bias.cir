@@ -26,4 +26,12 @@ XR4 vrefn rsrc vss rppd w=0.5u l=67u b=0
 * vrefp: load replica at a quarter of the load density, a threshold below vdd
 XMN6 vrefp ibias vss vss sg13_hv_nmos w=1u l=1u ng=1
 XMP6 vrefp vrefp vdd vdd sg13_hv_pmos w=8u l=1u ng=1
+
+* wire loads, bias lines run across the whole amplifier
+XCW_IBIAS ibias vss cparasitic c=30f
+XCW_VBP vbp vss cparasitic c=30f
+XCW_VBNC vbnc vss cparasitic c=20f
+XCW_VBPC vbpc vss cparasitic c=20f
+XCW_VREFN vrefn vss cparasitic c=10f
+XCW_VREFP vrefp vss cparasitic c=10f
 .ends

@@ -30,4 +30,8 @@ xpcas_mirror mirror vbpc top_mirror vdd sg13_hv_pmos w=16u l=0.5u ng=2
 * output load
 * about 90 fF, places the unity-gain frequency near 245 MHz with the cascode gate
 xcomp out vss cap_cmim w=7.7u l=7.7u
+
+* wire loads, sense and gate lines to the core
+xcw_in in vss cparasitic c=5f
+xcw_out out vss cparasitic c=5f
 .ends

@@ -26,4 +26,8 @@ xmdiode mirror_diode diode vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 
 * output compensation, about 30 fF to set the unity gain near 290 MHz
 xcomp out vss cap_cmim w=4.5u l=4.5u
+
+* wire loads, sense and gate lines to the core
+xcw_in in vss cparasitic c=5f
+xcw_out out vss cparasitic c=5f
 .ends

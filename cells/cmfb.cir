@@ -66,4 +66,9 @@ xd vcmfb gate vdd vdd sg13_hv_pmos w=36u l=0.5u ng=6
 xccd vcmfb gate cap_cmim w=18u l=18u
 xrcd gate diode vss rppd w=0.5u l=150u b=0
 
+
+* wire loads, vcmfb runs to both load halves, the sense lines to both outputs
+xcw_vcmfb vcmfb vss cparasitic c=15f
+xcw_outp outp vss cparasitic c=5f
+xcw_outn outn vss cparasitic c=5f
 .ends

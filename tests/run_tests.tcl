@@ -94,7 +94,7 @@ proc write_case {path text} {
     close $handle
 }
 
-puts "measure tests"
+puts "inctia tests"
 
 # bandwidth
 set freqs [log_grid 1e5 1e9 40]
@@ -303,8 +303,29 @@ case ota_gain_method_60db {
     near [ota_gain_with 1e3] 60.0 0.1
 }
 
+# the committed schematics are the ones the cell descriptions give
+foreach cir [lsort [glob [file join $here .. cells *.cir]]] {
+    set cell [file rootname [file tail $cir]]
+    case schematic_current_$cell {
+        set folder [file join [pwd] build tests schematics]
+        file mkdir $folder
+        exec tclsh [file join $::here .. xschem gen_schematic.tcl] $cir $folder
+        set same 1
+        foreach ending {sch sym} {
+            set handle [open [file join $folder $cell.$ending]]
+            set fresh [read $handle]
+            close $handle
+            set handle [open [file join $::here .. xschem $cell.$ending]]
+            set committed [read $handle]
+            close $handle
+            if {$fresh ne $committed} { set same "xschem/$cell.$ending differs from cells/$cell.cir (make schematics)" }
+        }
+        set same
+    }
+}
+
 puts ""
-puts "measure: $passed passed, $failed failed, $missed listed misses"
+puts "tests: $passed passed, $failed failed, $missed listed misses"
 if {[llength $failures]} { puts "failed: $failures" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -86,3 +86,22 @@ C {lab_pin.sym} 220 830 0 0 {name=l_MP6_d lab=vrefp}
 C {lab_pin.sym} 180 800 0 0 {name=l_MP6_g lab=vrefp}
 C {lab_pin.sym} 220 770 0 0 {name=l_MP6_s lab=vdd}
 C {lab_pin.sym} 220 800 0 0 {name=l_MP6_b lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=CW_IBIAS model=cparasitic spiceprefix=X C=30f}
+C {lab_pin.sym} 900 770 0 0 {name=l_CW_IBIAS_c0 lab=ibias}
+C {lab_pin.sym} 900 830 0 0 {name=l_CW_IBIAS_c1 lab=vss}
+T {wire loads, bias lines run across the whole amplifier} 1030 770 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=CW_VBP model=cparasitic spiceprefix=X C=30f}
+C {lab_pin.sym} 1600 770 0 0 {name=l_CW_VBP_c0 lab=vbp}
+C {lab_pin.sym} 1600 830 0 0 {name=l_CW_VBP_c1 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=CW_VBNC model=cparasitic spiceprefix=X C=20f}
+C {lab_pin.sym} 200 970 0 0 {name=l_CW_VBNC_c0 lab=vbnc}
+C {lab_pin.sym} 200 1030 0 0 {name=l_CW_VBNC_c1 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 1000 0 0 {name=CW_VBPC model=cparasitic spiceprefix=X C=20f}
+C {lab_pin.sym} 900 970 0 0 {name=l_CW_VBPC_c0 lab=vbpc}
+C {lab_pin.sym} 900 1030 0 0 {name=l_CW_VBPC_c1 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 1000 0 0 {name=CW_VREFN model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 1600 970 0 0 {name=l_CW_VREFN_c0 lab=vrefn}
+C {lab_pin.sym} 1600 1030 0 0 {name=l_CW_VREFN_c1 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=CW_VREFP model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 200 1170 0 0 {name=l_CW_VREFP_c0 lab=vrefp}
+C {lab_pin.sym} 200 1230 0 0 {name=l_CW_VREFP_c1 lab=vss}

@@ -78,3 +78,10 @@ C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=comp model=cap_cmim spiceprefix=X 
 C {lab_pin.sym} 1600 570 0 0 {name=l_comp_c0 lab=out}
 C {lab_pin.sym} 1600 630 0 0 {name=l_comp_c1 lab=vss}
 T {output load about 90 fF, places the unity-gain frequency near 245 MHz with the cascode gate} 1730 570 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=cw_in model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 200 770 0 0 {name=l_cw_in_c0 lab=in}
+C {lab_pin.sym} 200 830 0 0 {name=l_cw_in_c1 lab=vss}
+T {wire loads, sense and gate lines to the core} 330 770 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=cw_out model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 900 770 0 0 {name=l_cw_out_c0 lab=out}
+C {lab_pin.sym} 900 830 0 0 {name=l_cw_out_c1 lab=vss}

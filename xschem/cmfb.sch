@@ -150,3 +150,13 @@ T {couple xd as a diode above a few MHz For DC the gate of xd sits on the quiet 
 C {sg13g2_pr/rppd.sym} 900 1600 0 0 {name=rcd model=rppd spiceprefix=X w=0.5u l=150u b=0 m=1 body=vss}
 C {lab_pin.sym} 900 1570 0 0 {name=l_rcd_p lab=gate}
 C {lab_pin.sym} 900 1630 0 0 {name=l_rcd_m lab=diode}
+C {sg13g2_pr/cap_cpara.sym} 1600 1600 0 0 {name=cw_vcmfb model=cparasitic spiceprefix=X C=15f}
+C {lab_pin.sym} 1600 1570 0 0 {name=l_cw_vcmfb_c0 lab=vcmfb}
+C {lab_pin.sym} 1600 1630 0 0 {name=l_cw_vcmfb_c1 lab=vss}
+T {wire loads, vcmfb runs to both load halves, the sense lines to both outputs} 1730 1570 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 200 1800 0 0 {name=cw_outp model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 200 1770 0 0 {name=l_cw_outp_c0 lab=outp}
+C {lab_pin.sym} 200 1830 0 0 {name=l_cw_outp_c1 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 1800 0 0 {name=cw_outn model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 900 1770 0 0 {name=l_cw_outn_c0 lab=outn}
+C {lab_pin.sym} 900 1830 0 0 {name=l_cw_outn_c1 lab=vss}

@@ -4,7 +4,7 @@
 .temp 27
 
 iin 0 a dc 1u ac 1
-xr a 0 0 rsil w=0.7u l=252u b=0
+xr a 0 0 rsil w=0.7u l=266.7u b=0
 
 .control
 set num_threads=1
