@@ -1,3 +1,5 @@
+* bias: bias distribution from 10 uA
+
 .subckt bias vdd vss ibias vcm vbnc vbp vbpc vrefn vrefp
 * NMOS unit, 10 uA at 2.5 uA/um
 XMN0 ibias ibias vss vss sg13_hv_nmos w=4u l=1u ng=1

@@ -1,3 +1,5 @@
+* ota_core: telescopic core of the OTA
+
 .subckt ota_core vdd vss inp inn outp outn vbn vbp vcmfb sn_p sn_n gn_p gn_n sp_p sp_n gp_p gp_n
 * tail, 80 NMOS units for 0.8 mA
 XMT tail vbn vss vss sg13_hv_nmos w=320u l=1u ng=32

@@ -52,6 +52,55 @@ proc inventory {} {
     return $all
 }
 
+# last row of the deck's wrdata file as a dict of lower-case vector names
+proc last_values {path} {
+    if {![file readable $path]} { error "opreport: no data file $path" }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set values [regexp -all -inline {\S+} [lindex $lines end]]
+    if {[llength $lines] < 2 || [llength $names] != [llength $values]} { error "opreport: $path is garbled" }
+    set last {}
+    foreach name $names value $values {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} { error "opreport: $name reads '$value'" }
+        dict set last [string tolower $name] $value
+    }
+    return $last
+}
+
+# table rows, the core device with the least VDS - VDSAT, and the largest VGS of any device
+proc judge {devices last} {
+    set rows {}
+    set worst_margin ""
+    set worst_device ""
+    set worst_vgs 0.0
+    foreach device $devices {
+        lassign $device label group prefix
+        foreach key {vds vdss vgs} {
+            set vector [string tolower "$prefix\[$key\]"]
+            if {![dict exists $last $vector]} { error "opreport: $vector was not saved" }
+            set $key [dict get $last $vector]
+        }
+        set margin [expr {abs($vds) - abs($vdss)}]
+        lappend rows [list $label $group $vds $vdss $margin $vgs]
+        if {$group eq "core" && ($worst_margin eq "" || $margin < $worst_margin)} {
+            set worst_margin $margin
+            set worst_device $label
+        }
+        if {abs($vgs) > $worst_vgs} { set worst_vgs [expr {abs($vgs)}] }
+    }
+    if {$worst_device eq ""} { error "opreport: no core device" }
+    return [list $rows $worst_margin $worst_device $worst_vgs]
+}
+
+proc node {last vector} {
+    if {![dict exists $last $vector]} { error "opreport: $vector was not saved" }
+    return [dict get $last $vector]
+}
+
+if {[info script] ne $::argv0} { return }
+
 switch -- [lindex $argv 0] {
     saves {
         file mkdir [file join $root build]
@@ -67,45 +116,15 @@ switch -- [lindex $argv 0] {
     }
     report {
         if {![info exists env(SIGNOFF_DIR)]} { error "opreport: SIGNOFF_DIR is not set" }
-        set path [file join $env(SIGNOFF_DIR) op_report.txt]
-        if {![file readable $path]} { error "opreport: no data file $path" }
-        set handle [open $path]
-        set lines [split [string trim [read $handle]] \n]
-        close $handle
-        set names [regexp -all -inline {\S+} [lindex $lines 0]]
-        set values [regexp -all -inline {\S+} [lindex $lines end]]
-        if {[llength $names] != [llength $values] || [llength $lines] < 2} { error "opreport: $path is garbled" }
-        foreach name $names value $values {
-            if {![string is double -strict $value]} { error "opreport: $name reads '$value'" }
-            set last([string tolower $name]) $value
-        }
-        set worst_margin 1e9
-        set worst_device ""
-        set worst_vgs 0.0
+        set last [last_values [file join $env(SIGNOFF_DIR) op_report.txt]]
+        lassign [judge [inventory] $last] rows worst_margin worst_device worst_vgs
         puts [format "%-44s %-8s %8s %8s %8s %8s" device group vds vdsat margin vgs]
-        foreach device [inventory] {
-            lassign $device label group prefix
-            foreach key {vds vdss vgs} {
-                set vector [string tolower "$prefix\[$key\]"]
-                if {![info exists last($vector)]} { error "opreport: $vector was not saved" }
-                set $key $last($vector)
-            }
-            set margin [expr {abs($vds) - abs($vdss)}]
-            puts [format "%-44s %-8s %8.3f %8.3f %8.3f %8.3f" $label $group $vds $vdss $margin $vgs]
-            if {$group eq "core" && $margin < $worst_margin} {
-                set worst_margin $margin
-                set worst_device $label
-            }
-            if {abs($vgs) > $worst_vgs} { set worst_vgs [expr {abs($vgs)}] }
+        foreach row $rows {
+            puts [format "%-44s %-8s %8.3f %8.3f %8.3f %8.3f" {*}$row]
         }
-        foreach {figure vector} {cmfb_mid_v xfe.xdut.xcmfb.mid cmfb_ref_v xfe.xdut.xcmfb.ref} {
-            if {![info exists last($vector)]} { error "opreport: $vector was not saved" }
-            puts [format "%s = %.5g" $figure $last($vector)]
-        }
-        foreach vector {outp outn} {
-            if {![info exists last($vector)]} { error "opreport: $vector was not saved" }
-        }
-        puts [format "output_cm_v = %.5g" [expr {($last(outp) + $last(outn)) / 2}]]
+        puts [format "cmfb_mid_v = %.5g" [node $last xfe.xdut.xcmfb.mid]]
+        puts [format "cmfb_ref_v = %.5g" [node $last xfe.xdut.xcmfb.ref]]
+        puts [format "output_cm_v = %.5g" [expr {([node $last outp] + [node $last outn]) / 2}]]
         puts "worst core device: $worst_device"
         puts [format "core_margin_mv = %.4g" [expr {1e3 * $worst_margin}]]
         puts [format "max_vgs_v = %.4g" $worst_vgs]

@@ -303,6 +303,45 @@ case ota_gain_method_60db {
     near [ota_gain_with 1e3] 60.0 0.1
 }
 
+# the operating-point report must pick the core device with the least headroom
+namespace eval opreport { source [file join $::here .. scripts opreport.tcl] }
+proc op_devices {} {
+    return {{xa core @n.xa.nsg13_hv_nmos} {xb core @n.xb.nsg13_hv_nmos} {xc booster @n.xc.nsg13_hv_pmos}}
+}
+proc op_values {vds_a vds_b} {
+    return [dict create @n.xa.nsg13_hv_nmos\[vds\] $vds_a @n.xa.nsg13_hv_nmos\[vdss\] 0.2 @n.xa.nsg13_hv_nmos\[vgs\] 0.9 \
+        @n.xb.nsg13_hv_nmos\[vds\] $vds_b @n.xb.nsg13_hv_nmos\[vdss\] 0.2 @n.xb.nsg13_hv_nmos\[vgs\] 1.1 \
+        @n.xc.nsg13_hv_pmos\[vds\] -0.25 @n.xc.nsg13_hv_pmos\[vdss\] -0.22 @n.xc.nsg13_hv_pmos\[vgs\] -1.3]
+}
+case opreport_worst_second {
+    lassign [opreport::judge [op_devices] [op_values 0.5 0.3]] rows margin device vgs
+    expr {$device eq "xb" && abs($margin - 0.1) < 1e-9 && abs($vgs - 1.3) < 1e-9}
+}
+case opreport_worst_first {
+    lassign [opreport::judge [op_devices] [op_values 0.3 0.5]] rows margin device vgs
+    expr {$device eq "xa" && abs($margin - 0.1) < 1e-9}
+}
+case opreport_booster_not_core {
+    # xc has only 30 mV but is no core device
+    lassign [opreport::judge [op_devices] [op_values 0.5 0.5]] rows margin device vgs
+    expr {abs($margin - 0.3) < 1e-9}
+}
+case opreport_missing_vector_fails {
+    set values [dict remove [op_values 0.5 0.5] @n.xb.nsg13_hv_nmos\[vdss\]]
+    fails { opreport::judge [op_devices] $values }
+}
+case opreport_garbled_file_fails {
+    set path [file join [pwd] build tests op_garbled.txt]
+    file mkdir [file dirname $path]
+    write_case $path "time outp outn\n0 1.5 1.5\n1e-6 1.5 nan\n"
+    fails { opreport::last_values $path }
+}
+case opreport_reads_last_row {
+    set path [file join [pwd] build tests op_good.txt]
+    write_case $path " time outp outn\n 0 1.4 1.4\n 1e-6 1.5 1.6\n"
+    expr {[dict get [opreport::last_values $path] outn] == 1.6}
+}
+
 # the committed schematics are the ones the cell descriptions give
 foreach cir [lsort [glob [file join $here .. cells *.cir]]] {
     set cell [file rootname [file tail $cir]]

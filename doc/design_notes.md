@@ -6,7 +6,7 @@ These notes record the design failures met while inctia was built, with their ca
 
 ### Ideal common-mode loop rang at 0.9 GHz
 
-The first block benches closed the common-mode loop with an ideal stand-in of gain 20 and no pole. In transient the stub amplifier oscillated in common mode near 0.9 GHz, with about 70 mV peak to peak, although the AC benches looked clean. The loop crossed over near 1 GHz, beyond the output pole. The real cmfb sets its mirror pole with an AC-coupled diode, and cm_step at tt gives 7.4 % overshoot (`signoff run signoff/inctia.toml`).
+The first block benches closed the common-mode loop with an ideal stand-in of gain 20 and no pole. In transient the stand-in amplifier of those benches oscillated in common mode near 0.9 GHz, with about 70 mV peak to peak, although the AC benches looked clean. The loop crossed over near 1 GHz, beyond the output pole. The real cmfb sets its mirror pole with an AC-coupled diode, and cm_step at tt gives 7.4 % overshoot (`signoff run signoff/inctia.toml`).
 
 ### cmfb with a plain diode load left the outputs off 1.5 V
 
@@ -34,7 +34,7 @@ With Rf at 9.85 kOhm the typical rsil sheet gave 15.11 kOhm at -40 C and 22.58 k
 
 - vrefp comes from a PMOS load replica run as a diode at a quarter of the load's current density, so it sits near vdd - 0.81 V rather than vdd - 0.45 V. A replica at the load's own density gives vbp, and shifting it up needs headroom that vdd cannot give. The load keeps 576 mV of VDS - VDSAT at tt and the PMOS cascode 695 mV (op_report, tt).
 - The ibias pin is the gate of the NMOS unit device, so it is also the vbn bias line.
-- The common-mode loop crosses over near 32 MHz with 75 degrees of margin in the block bench of cmfb (stub core, tt), below the 50 MHz of the plan. A faster loop needs about twice the pair current of the 0.25 mA budget. cm_step meets its row at every corner.
+- The common-mode loop crosses over near 32 MHz with 75 degrees of margin in the block bench of cmfb (with a stand-in core and ideal boosters, tt), below the 50 MHz of the plan. Sweeps of that bench suggest, without a direct test, that 50 MHz would take about twice the pair current, beyond the 0.25 mA budget. cm_step meets its row at every corner.
 - The PMOS input pair of boost_n has L = 0.45 um, and the PMOS cascodes of boost_p also use 0.45 um. Their steady-state VGS stays below 1.2 V.
 
 ## Checks run once
