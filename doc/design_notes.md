@@ -6,15 +6,15 @@ These notes record the design failures met while inctia was built, with their ca
 
 ### Ideal common-mode loop rang at 0.9 GHz
 
-The first block benches closed the common-mode loop with an ideal stand-in of gain 20 and no pole. In transient the stand-in amplifier of those benches oscillated in common mode near 0.9 GHz, with about 70 mV peak to peak, although the AC benches looked clean. The loop crossed over near 1 GHz, beyond the output pole. The real cmfb sets its mirror pole with an AC-coupled diode, and cm_step at tt gives 7.4 % overshoot (`signoff run signoff/inctia.toml`).
+The first block benches closed the common-mode loop with an ideal stand-in of gain 20 and no pole. In transient the stand-in amplifier of those benches oscillated in common mode near 0.9 GHz, with about 70 mV peak to peak, although the AC benches looked clean (block benches of boost_n and boost_p at tt, outside the repository). The loop crossed over near 1 GHz, beyond the output pole. The real cmfb sets its mirror pole with an AC-coupled diode, and cm_step at tt gives 7.4 % overshoot (`signoff run signoff/inctia.toml`).
 
 ### cmfb with a plain diode load left the outputs off 1.5 V
 
-The first cmfb drove vcmfb from a diode-connected PMOS. The gain from the sensed common mode to vcmfb was only about 0.5, and the core needs vcmfb about 40 mV above vbp, so the output common mode sat 30 to 87 mV away from vcm. The diode xd now has its gate held by a quiet copy (xdq) through rppd and AC-coupled to vcmfb by 0.5 pF. vcmfb is a high-impedance node at DC and a diode above about 3 MHz. The op_report bench gives an output common mode of 1.5018 V at tt, 1.5017 V at slow_cold and 1.502 V at fast_hot.
+The first cmfb drove vcmfb from a diode-connected PMOS. The gain from the sensed common mode to vcmfb was only about 0.5, and the core needs vcmfb about 40 mV above vbp, so the output common mode sat 30 to 87 mV away from vcm (operating-point bench of the cmfb block with a stand-in core, at tt and the two named corners, outside the repository). The diode xd now has its gate held by a quiet copy (xdq) through rppd and AC-coupled to vcmfb by 0.5 pF. vcmfb is a high-impedance node at DC and a diode above about 3 MHz. The op_report bench gives an output common mode of 1.5018 V at tt, 1.5017 V at slow_cold and 1.502 V at fast_hot.
 
 ### Cascode bias diodes shifted too far
 
-The first vbnc and vbpc diodes (NMOS 0.5/4 and PMOS 1/4, at 10 uA) sat 1.03 V above vbn and 1.45 V below vbp at tt, which would have pushed the booster current sinks and sources far above saturation and cost output range. They are now NMOS 1/2.4 and PMOS 2.5/2, for shifts of about 0.45 V.
+The first vbnc and vbpc diodes (NMOS 0.5/4 and PMOS 1/4, at 10 uA) sat 1.03 V above vbn and 1.45 V below vbp at tt (operating point of the diodes alone, a design deck outside the repository). That would have given the booster current sinks and sources far more VDS than they need and cost output range. They are now NMOS 1/2.4 and PMOS 2.5/2, for shifts of about 0.45 V.
 
 ### tia_startup stopped at slow_cold
 
