@@ -79,6 +79,30 @@ proc measure::f3db {freqs mags fref} {
     error "measure: the magnitude never falls 3 dB below its value at $fref Hz"
 }
 
+# first frequency where a loop gain in dB falls through 0 dB
+proc measure::crossover {freqs gains_db} {
+    if {[lindex $gains_db 0] <= 0} { error "measure: the loop gain is below 0 dB at the first frequency" }
+    set count [llength $freqs]
+    for {set i 1} {$i < $count} {incr i} {
+        set g [lindex $gains_db $i]
+        if {$g <= 0} {
+            set f0 [lindex $freqs [expr {$i - 1}]]
+            set g0 [lindex $gains_db [expr {$i - 1}]]
+            set f [lindex $freqs $i]
+            set share [expr {$g0 / ($g0 - $g)}]
+            return [expr {exp(log($f0) + $share * (log($f) - log($f0)))}]
+        }
+    }
+    error "measure: the loop gain never falls through 0 dB"
+}
+
+# phase margin of a return ratio whose phase starts near 0 degrees
+proc measure::phase_margin {freqs gains_db phases_deg} {
+    set fc [measure::crossover $freqs $gains_db]
+    if {abs([lindex $phases_deg 0]) > 45} { error "measure: the loop phase starts at [lindex $phases_deg 0] degrees, not near 0" }
+    return [expr {180.0 + [measure::at $freqs $phases_deg $fc]}]
+}
+
 # start level, final level and step size of a step that begins at tstep; the
 # final level is the mean of the last 5 % of the window, so a drifting tail fails
 proc measure::levels {times values tstep} {

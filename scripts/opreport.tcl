@@ -69,11 +69,14 @@ proc last_values {path} {
     return $last
 }
 
-# table rows, the core device with the least VDS - VDSAT, and the largest VGS of any device
+# table rows, the core device with the least VDS - VDSAT, the largest VGS of any
+# device, and the device of ota_amp (core or booster) with the least VDS - VDSAT
 proc judge {devices last} {
     set rows {}
     set worst_margin ""
     set worst_device ""
+    set amp_margin ""
+    set amp_device ""
     set worst_vgs 0.0
     foreach device $devices {
         lassign $device label group prefix
@@ -88,10 +91,14 @@ proc judge {devices last} {
             set worst_margin $margin
             set worst_device $label
         }
+        if {$group in {core booster} && ($amp_margin eq "" || $margin < $amp_margin)} {
+            set amp_margin $margin
+            set amp_device $label
+        }
         if {abs($vgs) > $worst_vgs} { set worst_vgs [expr {abs($vgs)}] }
     }
     if {$worst_device eq ""} { error "opreport: no core device" }
-    return [list $rows $worst_margin $worst_device $worst_vgs]
+    return [list $rows $worst_margin $worst_device $worst_vgs $amp_margin $amp_device]
 }
 
 proc node {last vector} {
@@ -117,7 +124,7 @@ switch -- [lindex $argv 0] {
     report {
         if {![info exists env(SIGNOFF_DIR)]} { error "opreport: SIGNOFF_DIR is not set" }
         set last [last_values [file join $env(SIGNOFF_DIR) op_report.txt]]
-        lassign [judge [inventory] $last] rows worst_margin worst_device worst_vgs
+        lassign [judge [inventory] $last] rows worst_margin worst_device worst_vgs amp_margin amp_device
         puts [format "%-44s %-8s %8s %8s %8s %8s" device group vds vdsat margin vgs]
         foreach row $rows {
             puts [format "%-44s %-8s %8.3f %8.3f %8.3f %8.3f" {*}$row]
@@ -127,6 +134,8 @@ switch -- [lindex $argv 0] {
         puts [format "output_cm_v = %.5g" [expr {([node $last outp] + [node $last outn]) / 2}]]
         puts "worst core device: $worst_device"
         puts [format "core_margin_mv = %.4g" [expr {1e3 * $worst_margin}]]
+        puts "worst ota_amp device: $amp_device"
+        puts [format "ota_amp_margin_mv = %.4g" [expr {1e3 * $amp_margin}]]
         puts [format "max_vgs_v = %.4g" $worst_vgs]
     }
     default {

@@ -29,6 +29,8 @@ set step_start 100e-9
 set pulse_start 200e-9
 set pulse_period 50e-9
 set ramp_end 1e-6
+set overload_end 301e-9
+set overload_step 500e-9
 
 switch -- [lindex $argv 0] {
     tia_ac {
@@ -50,6 +52,13 @@ switch -- [lindex $argv 0] {
         figure overshoot_pct [measure::overshoot $times $vd $step_start]
         figure settle_ns [expr {[measure::settle $times $vd $step_start 1e-3] * 1e9}]
     }
+    tia_overload {
+        set rows [measure::table [data tia_overload.txt] 4]
+        lassign [measure::columns $rows 0 1] times vd
+        lassign [measure::columns $rows 2 3] times cm
+        figure settle_ns [expr {[measure::settle $times $vd $overload_step 1e-3] * 1e9}]
+        figure cm_recover_us [expr {[measure::stays_within $times $cm $overload_end 1.5 0.05] * 1e6}]
+    }
     tia_pulse {
         lassign [wave tia_pulse.txt] times vd
         lassign [measure::bit_levels $times $vd [pattern] $pulse_start $pulse_period] swing error
@@ -59,6 +68,7 @@ switch -- [lindex $argv 0] {
     tia_startup {
         lassign [wave tia_startup.txt] times cm
         figure cm_settle_us [expr {[measure::stays_within $times $cm $ramp_end 1.5 0.05] * 1e6}]
+        figure cm_final_mv [expr {([measure::mean $times $cm 9e-6 10e-6] - 1.5) * 1e3}]
     }
     tia_supply {
         lassign [wave tia_supply.txt] times current
@@ -69,6 +79,14 @@ switch -- [lindex $argv 0] {
             lassign [wave booster_$loop.txt] times v
             figure ${loop}_overshoot_pct [measure::overshoot $times $v $step_start]
         }
+    }
+    cm_loop {
+        set rows [measure::table [data cm_loop.txt] 4]
+        lassign [measure::columns $rows 0 1] freqs gains
+        lassign [measure::columns $rows 2 3] freqs phases
+        figure dc_gain_db [lindex $gains 0]
+        figure crossover_mhz [expr {[measure::crossover $freqs $gains] / 1e6}]
+        figure phase_margin_deg [measure::phase_margin $freqs $gains $phases]
     }
     cm_step {
         lassign [wave cm_step.txt] times cm

@@ -67,6 +67,12 @@ proc limit_text {row} {
     return "<= $max"
 }
 
+# the value of a list that lies nearest the row's bound
+proc worst {row values} {
+    set sorted [lsort -real $values]
+    return [expr {[dict get $::spec $row max] ne "" ? [lindex $sorted end] : [lindex $sorted 0]}]
+}
+
 proc table {} {
     set rows [limits]
     set found [figures]
@@ -84,8 +90,16 @@ proc table {} {
         foreach corner {tt slow_cold fast_hot} {
             lappend cells [expr {[dict exists $places $corner] ? [format %.4g [dict get $places $corner]] : ""}]
         }
+        set samples {}
         dict for {where value} $places {
-            if {$where ni {tt slow_cold fast_hot}} { lappend other "[format %.4g $value] ($where)" }
+            if {[regexp {^(\w+) sample \d+$} $where -> corner]} {
+                dict lappend samples $corner $value
+            } elseif {$where ni {tt slow_cold fast_hot}} {
+                lappend other "[format %.4g $value] ($where)"
+            }
+        }
+        dict for {corner values} $samples {
+            lappend other "[format %.4g [worst $row $values]] (worst of [llength $values] samples at $corner)"
         }
         set name $row
         if {[dict get $::spec $row stretch] eq "true"} { append name " (stretch)" }
@@ -93,6 +107,8 @@ proc table {} {
     }
     return [join $out \n]
 }
+
+if {[info script] ne $::argv0} { return }
 
 set text [slurp $readme]
 set first [string first $begin $text]

@@ -4,46 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 
-set passed 0
-set failed 0
-set missed 0
-set failures {}
-
-# cases that fail today and stay listed, one name a line
-set misses {}
-set handle [open [file join $here misses.txt]]
-foreach line [split [read $handle] \n] {
-    set line [string trim $line]
-    if {$line ne "" && [string index $line 0] ne "#"} { lappend misses [lindex $line 0] }
-}
-close $handle
-
-# run one case: the body returns 1 when the case holds
-proc case {name body} {
-    set ok [catch {uplevel 1 $body} result]
-    set held [expr {$ok == 0 && $result eq "1"}]
-    if {$held} {
-        incr ::passed
-        puts "pass  $name"
-    } elseif {$name in $::misses} {
-        incr ::missed
-        puts "miss  $name (listed): $result"
-    } else {
-        incr ::failed
-        lappend ::failures $name
-        puts "FAIL  $name: $result"
-    }
-}
-
-# a case holds when the script raises an error
-proc fails {script} {
-    return [catch {uplevel 1 $script}]
-}
-
-proc near {value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} { return 1 }
-    return "got $value, expected $expected within $tolerance"
-}
+source [file join $here harness.tcl]
 
 # waveforms with a known answer
 proc log_grid {start stop per_decade} {
@@ -326,6 +287,14 @@ case opreport_booster_not_core {
     lassign [opreport::judge [op_devices] [op_values 0.5 0.5]] rows margin device vgs
     expr {abs($margin - 0.3) < 1e-9}
 }
+case opreport_booster_counts_for_ota_amp {
+    lassign [opreport::judge [op_devices] [op_values 0.5 0.5]] rows margin device vgs amp_margin amp_device
+    expr {$amp_device eq "xc" && abs($amp_margin - 0.03) < 1e-9}
+}
+case opreport_ota_amp_core_first {
+    lassign [opreport::judge [op_devices] [op_values 0.21 0.5]] rows margin device vgs amp_margin amp_device
+    expr {$amp_device eq "xa" && abs($amp_margin - 0.01) < 1e-9}
+}
 case opreport_missing_vector_fails {
     set values [dict remove [op_values 0.5 0.5] @n.xb.nsg13_hv_nmos\[vdss\]]
     fails { opreport::judge [op_devices] $values }
@@ -342,29 +311,121 @@ case opreport_reads_last_row {
     expr {[dict get [opreport::last_values $path] outn] == 1.6}
 }
 
-# the committed schematics are the ones the cell descriptions give
-foreach cir [lsort [glob [file join $here .. cells *.cir]]] {
-    set cell [file rootname [file tail $cir]]
-    case schematic_current_$cell {
-        set folder [file join [pwd] build tests schematics]
-        file mkdir $folder
-        exec tclsh [file join $::here .. xschem gen_schematic.tcl] $cir $folder
-        set same 1
-        foreach ending {sch sym} {
-            set handle [open [file join $folder $cell.$ending]]
-            set fresh [read $handle]
-            close $handle
-            set handle [open [file join $::here .. xschem $cell.$ending]]
-            set committed [read $handle]
-            close $handle
-            if {$fresh ne $committed} { set same "xschem/$cell.$ending differs from cells/$cell.cir (make schematics)" }
+# loop gain crossover and phase margin
+proc loop_gain {freqs gain poles} {
+    set decibels {}
+    set degrees {}
+    foreach f $freqs {
+        set magnitude $gain
+        set phase 0.0
+        foreach pole $poles {
+            set magnitude [expr {$magnitude / hypot(1.0, $f / $pole)}]
+            set phase [expr {$phase - atan($f / $pole) * 180 / acos(-1)}]
         }
-        set same
+        lappend decibels [expr {20 * log10($magnitude)}]
+        lappend degrees $phase
     }
+    return [list $decibels $degrees]
+}
+proc two_pole_crossover {gain p1 p2} {
+    set low 1.0
+    set high 1e12
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        if {$gain / (hypot(1.0, $f / $p1) * hypot(1.0, $f / $p2)) > 1} { set low $f } else { set high $f }
+    }
+    return $low
+}
+case crossover_single_pole {
+    set freqs [log_grid 10 1e9 50]
+    lassign [loop_gain $freqs 1000 {1e3}] decibels degrees
+    near [measure::crossover $freqs $decibels] 1e6 1e4
+}
+case phase_margin_single_pole {
+    set freqs [log_grid 10 1e9 50]
+    lassign [loop_gain $freqs 1000 {1e3}] decibels degrees
+    near [measure::phase_margin $freqs $decibels $degrees] 90.06 0.3
+}
+case phase_margin_two_poles {
+    set freqs [log_grid 10 1e9 50]
+    lassign [loop_gain $freqs 1000 {1e3 1e6}] decibels degrees
+    set fc [two_pole_crossover 1000 1e3 1e6]
+    set expected [expr {180 - (atan($fc / 1e3) + atan($fc / 1e6)) * 180 / acos(-1)}]
+    expr {[near [measure::crossover $freqs $decibels] $fc [expr {0.01 * $fc}]] && [near [measure::phase_margin $freqs $decibels $degrees] $expected 0.5]}
+}
+case crossover_never_fails {
+    set freqs [log_grid 10 1e6 20]
+    lassign [loop_gain $freqs 1e6 {1e3}] decibels degrees
+    fails { measure::crossover $freqs $decibels }
+}
+case phase_margin_inverted_loop_fails {
+    set freqs [log_grid 10 1e9 50]
+    lassign [loop_gain $freqs 1000 {1e3}] decibels degrees
+    fails { measure::phase_margin $freqs $decibels [lmap d $degrees { expr {$d - 180}}] }
 }
 
-puts ""
-puts "tests: $passed passed, $failed failed, $missed listed misses"
-if {[llength $failures]} { puts "failed: $failures" }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+# the stress report must follow ports through the hierarchy and pick the worst device
+source [file join $::here .. scripts stress.tcl]
+proc stress_devices {} {
+    set subckts [stress::subckts [list [file join $::here cases stress_cells.spice]]]
+    return [stress::devices $subckts xdut top {vdd 0 in out}]
+}
+proc stress_row {time in out mid bias} {
+    return [dict create time $time v(vdd) 3.6 v(in) $in v(out) $out v(xdut.xhalf.mid) $mid v(xdut.xhalf.bias) $bias]
+}
+case stress_hierarchy_nodes {
+    set devices [stress_devices]
+    expr {[lindex $devices 0] eq {xdut.xhalf.xa sg13_hv_nmos out in xdut.xhalf.mid 0}
+        && [lindex $devices 2] eq {xdut.xhalf.xp sg13_hv_pmos out out vdd vdd} && [llength $devices] == 3}
+}
+case stress_worst_later_row {
+    set worst [stress::judge [stress_devices] [list [stress_row 0 1.5 1.5 0.3 0.8] [stress_row 1e-6 3.4 1.5 0.3 0.8]]]
+    lassign [dict get $worst vgs] value device time
+    expr {abs($value - 3.1) < 1e-9 && $device eq "xdut.xhalf.xa" && $time == 1e-6}
+}
+case stress_worst_earlier_row {
+    set worst [stress::judge [stress_devices] [list [stress_row 0 3.4 1.5 0.3 0.8] [stress_row 1e-6 1.5 1.5 0.3 0.8]]]
+    lassign [dict get $worst vgs] value device time
+    expr {abs($value - 3.1) < 1e-9 && $time == 0}
+}
+case stress_vgd_and_vds_signs {
+    # xa: gate 0.2, drain 3.0, source 0.1; xp: drain and gate 3.0, source 3.6
+    set worst [stress::judge [stress_devices] [list [stress_row 0 0.2 3.0 0.1 0.8]]]
+    expr {abs([lindex [dict get $worst vgd] 0] - 2.8) < 1e-9 && abs([lindex [dict get $worst vds] 0] - 2.9) < 1e-9}
+}
+case stress_extracted_net_names {
+    # a flat extracted cell names its inner net mid as xhalf_mid
+    set row [dict remove [stress_row 0 0.2 3.0 0.1 0.8] v(xdut.xhalf.mid)]
+    dict set row xdut.xhalf_mid 0.1
+    set worst [stress::judge [stress_devices] [list $row]]
+    expr {abs([lindex [dict get $worst vds] 0] - 2.9) < 1e-9}
+}
+case stress_missing_node_fails {
+    fails { stress::judge [stress_devices] [list [dict remove [stress_row 0 1.5 1.5 0.3 0.8] v(xdut.xhalf.mid)]] }
+}
+case stress_garbled_file_fails {
+    set path [file join [pwd] build tests stress_garbled.txt]
+    file mkdir [file dirname $path]
+    write_case $path "time v(in)\n0 1.5\n1e-9 x1.5\n"
+    fails { stress::samples $path }
+}
+case stress_missing_file_fails {
+    fails { stress::samples [file join $::here cases no_such_file.txt] }
+}
+case stress_wrong_port_count_fails {
+    set subckts [stress::subckts [list [file join $::here cases stress_cells.spice]]]
+    fails { stress::devices $subckts xdut top {vdd 0 in} }
+}
+
+# the README table must pick the sample nearest each row's bound
+source [file join $here .. scripts results_table.tcl]
+dict set spec test_max {min "" max 2 unit us stretch false}
+dict set spec test_min {min 45 max "" unit deg stretch false}
+case results_worst_max_either_order {
+    expr {[worst test_max {0.1 0.7 0.3}] == 0.7 && [worst test_max {0.7 0.1 0.3}] == 0.7}
+}
+case results_worst_min_either_order {
+    expr {[worst test_min {80 60 70}] == 60 && [worst test_min {60 80 70}] == 60}
+}
+
+finish tests

@@ -4,84 +4,120 @@ K {}
 V {}
 S {}
 E {}
-T {boost_n: typed out by xschem/gen_schematic.tcl from cells/boost_n.cir; edit that file, not this one} -40 -160 0 0 0.4 0.4 {}
-C {iopin.sym} -120 -60 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -120 -40 0 0 {name=p_vss lab=vss}
-C {iopin.sym} -120 -20 0 0 {name=p_in lab=in}
-C {iopin.sym} -120 0 0 0 {name=p_ref lab=ref}
-C {iopin.sym} -120 20 0 0 {name=p_out lab=out}
-C {iopin.sym} -120 40 0 0 {name=p_vbn lab=vbn}
-C {iopin.sym} -120 60 0 0 {name=p_vbp lab=vbp}
-C {iopin.sym} -120 80 0 0 {name=p_vbnc lab=vbnc}
-C {iopin.sym} -120 100 0 0 {name=p_vbpc lab=vbpc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=tail model=sg13_hv_pmos spiceprefix=X w=32u l=1u ng=4 m=1 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 30 0 0 {name=l_tail_d lab=tail}
-C {lab_pin.sym} 180 0 0 0 {name=l_tail_g lab=vbp}
-C {lab_pin.sym} 220 -30 0 0 {name=l_tail_s lab=vdd}
-C {lab_pin.sym} 220 0 0 0 {name=l_tail_b lab=vdd}
-T {tail source 4 units, 40 uA} 330 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=in model=sg13_hv_pmos spiceprefix=X w=20u l=0.45u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 30 0 0 {name=l_in_d lab=fold_out}
-C {lab_pin.sym} 880 0 0 0 {name=l_in_g lab=in}
-C {lab_pin.sym} 920 -30 0 0 {name=l_in_s lab=tail}
-C {lab_pin.sym} 920 0 0 0 {name=l_in_b lab=vdd}
-T {input pair 20 uA each, gm near 205 uS sets the unity-gain frequency with the output load} 1030 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=ref model=sg13_hv_pmos spiceprefix=X w=20u l=0.45u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 30 0 0 {name=l_ref_d lab=fold_mirror}
-C {lab_pin.sym} 1580 0 0 0 {name=l_ref_g lab=ref}
-C {lab_pin.sym} 1620 -30 0 0 {name=l_ref_s lab=tail}
-C {lab_pin.sym} 1620 0 0 0 {name=l_ref_b lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=sink_out model=sg13_hv_nmos spiceprefix=X w=16u l=1u ng=4 m=1 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 170 0 0 {name=l_sink_out_d lab=fold_out}
-C {lab_pin.sym} 180 200 0 0 {name=l_sink_out_g lab=vbn}
-C {lab_pin.sym} 220 230 0 0 {name=l_sink_out_s lab=vss}
-C {lab_pin.sym} 220 200 0 0 {name=l_sink_out_b lab=vss}
-T {folding sinks 4 units, 40 uA, leaves about 20 uA for each cascode branch} 330 170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=sink_mirror model=sg13_hv_nmos spiceprefix=X w=16u l=1u ng=4 m=1 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 170 0 0 {name=l_sink_mirror_d lab=fold_mirror}
-C {lab_pin.sym} 880 200 0 0 {name=l_sink_mirror_g lab=vbn}
-C {lab_pin.sym} 920 230 0 0 {name=l_sink_mirror_s lab=vss}
-C {lab_pin.sym} 920 200 0 0 {name=l_sink_mirror_b lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=ncas_out model=sg13_hv_nmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 170 0 0 {name=l_ncas_out_d lab=out}
-C {lab_pin.sym} 1580 200 0 0 {name=l_ncas_out_g lab=vbnc}
-C {lab_pin.sym} 1620 230 0 0 {name=l_ncas_out_s lab=fold_out}
-C {lab_pin.sym} 1620 200 0 0 {name=l_ncas_out_b lab=vss}
-T {NMOS cascodes short and narrow to keep the fold pole above 600 MHz} 1730 170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=ncas_mirror model=sg13_hv_nmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 370 0 0 {name=l_ncas_mirror_d lab=mirror}
-C {lab_pin.sym} 180 400 0 0 {name=l_ncas_mirror_g lab=vbnc}
-C {lab_pin.sym} 220 430 0 0 {name=l_ncas_mirror_s lab=fold_mirror}
-C {lab_pin.sym} 220 400 0 0 {name=l_ncas_mirror_b lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 0 {name=top_out model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 430 0 0 {name=l_top_out_d lab=top_out}
-C {lab_pin.sym} 880 400 0 0 {name=l_top_out_g lab=mirror}
-C {lab_pin.sym} 920 370 0 0 {name=l_top_out_s lab=vdd}
-C {lab_pin.sym} 920 400 0 0 {name=l_top_out_b lab=vdd}
-T {PMOS cascode mirror Keep the mirror devices small, because their gate load sets the mirror pole.} 1030 370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=top_mirror model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 430 0 0 {name=l_top_mirror_d lab=top_mirror}
-C {lab_pin.sym} 1580 400 0 0 {name=l_top_mirror_g lab=mirror}
-C {lab_pin.sym} 1620 370 0 0 {name=l_top_mirror_s lab=vdd}
-C {lab_pin.sym} 1620 400 0 0 {name=l_top_mirror_b lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=pcas_out model=sg13_hv_pmos spiceprefix=X w=16u l=0.5u ng=2 m=1 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 630 0 0 {name=l_pcas_out_d lab=out}
-C {lab_pin.sym} 180 600 0 0 {name=l_pcas_out_g lab=vbpc}
-C {lab_pin.sym} 220 570 0 0 {name=l_pcas_out_s lab=top_out}
-C {lab_pin.sym} 220 600 0 0 {name=l_pcas_out_b lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=pcas_mirror model=sg13_hv_pmos spiceprefix=X w=16u l=0.5u ng=2 m=1 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 630 0 0 {name=l_pcas_mirror_d lab=mirror}
-C {lab_pin.sym} 880 600 0 0 {name=l_pcas_mirror_g lab=vbpc}
-C {lab_pin.sym} 920 570 0 0 {name=l_pcas_mirror_s lab=top_mirror}
-C {lab_pin.sym} 920 600 0 0 {name=l_pcas_mirror_b lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=comp model=cap_cmim spiceprefix=X w=7.7u l=7.7u m=1}
-C {lab_pin.sym} 1600 570 0 0 {name=l_comp_c0 lab=out}
-C {lab_pin.sym} 1600 630 0 0 {name=l_comp_c1 lab=vss}
-T {output load about 90 fF, places the unity-gain frequency near 245 MHz with the cascode gate} 1730 570 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=cw_in model=cparasitic spiceprefix=X C=5f}
-C {lab_pin.sym} 200 770 0 0 {name=l_cw_in_c0 lab=in}
-C {lab_pin.sym} 200 830 0 0 {name=l_cw_in_c1 lab=vss}
-T {wire loads, sense and gate lines to the core} 330 770 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=cw_out model=cparasitic spiceprefix=X C=5f}
-C {lab_pin.sym} 900 770 0 0 {name=l_cw_out_c0 lab=out}
-C {lab_pin.sym} 900 830 0 0 {name=l_cw_out_c1 lab=vss}
+T {boost_n: folded-cascode gain booster for the NMOS cascodes} 120 -780 0 0 0.6 0.6 {}
+N 120 -620 2480 -620 {lab=vdd}
+N 120 120 2900 120 {lab=vss}
+N 320 -620 320 -530 {lab=vdd}
+N 320 -470 320 -350 {lab=top_mirror}
+N 320 -290 320 -230 {lab=mirror}
+N 320 -230 320 -170 {lab=mirror}
+N 320 -230 520 -230 {lab=mirror}
+N 520 -230 520 -500 {lab=mirror}
+N 360 -500 520 -500 {lab=mirror}
+N 520 -500 1640 -500 {lab=mirror}
+N 320 -110 320 -60 {lab=fold_mirror}
+N 320 -60 320 -10 {lab=fold_mirror}
+N 320 -60 800 -60 {lab=fold_mirror}
+N 800 -60 800 -310 {lab=fold_mirror}
+N 320 50 320 120 {lab=vss}
+N 320 -500 200 -500 {lab=vdd}
+N 320 -320 200 -320 {lab=vdd}
+N 200 -620 200 -500 {lab=vdd}
+N 200 -500 200 -320 {lab=vdd}
+N 320 -140 200 -140 {lab=vss}
+N 320 20 200 20 {lab=vss}
+N 200 -140 200 20 {lab=vss}
+N 200 20 200 120 {lab=vss}
+N 360 -320 400 -320 {lab=vbpc}
+N 360 -140 400 -140 {lab=vbnc}
+N 360 20 1000 20 {lab=vbn}
+N 1000 20 1640 20 {lab=vbn}
+N 1000 20 1000 -20 {lab=vbn}
+N 1000 -20 1040 -20 {lab=vbn}
+N 1000 -620 1000 -590 {lab=vdd}
+N 1000 -560 1100 -560 {lab=vdd}
+N 1100 -560 1100 -620 {lab=vdd}
+N 900 -560 960 -560 {lab=vbp}
+N 1000 -530 1000 -400 {lab=tail}
+N 800 -400 1000 -400 {lab=tail}
+N 1000 -400 1200 -400 {lab=tail}
+N 800 -400 800 -370 {lab=tail}
+N 1200 -400 1200 -370 {lab=tail}
+N 800 -340 1100 -340 {lab=vdd}
+N 1100 -340 1200 -340 {lab=vdd}
+N 1100 -340 1100 -560 {lab=vdd}
+N 700 -340 760 -340 {lab=ref}
+N 1240 -340 1300 -340 {lab=in}
+N 1200 -310 1200 -60 {lab=fold_out}
+N 1200 -60 1680 -60 {lab=fold_out}
+N 1680 -620 1680 -530 {lab=vdd}
+N 1680 -470 1680 -350 {lab=top_out}
+N 1680 -290 1680 -230 {lab=out}
+N 1680 -230 1680 -170 {lab=out}
+N 1680 -110 1680 -60 {lab=fold_out}
+N 1680 -60 1680 -10 {lab=fold_out}
+N 1680 50 1680 120 {lab=vss}
+N 1680 -500 1800 -500 {lab=vdd}
+N 1680 -320 1800 -320 {lab=vdd}
+N 1800 -620 1800 -500 {lab=vdd}
+N 1800 -500 1800 -320 {lab=vdd}
+N 1680 -140 1800 -140 {lab=vss}
+N 1680 20 1800 20 {lab=vss}
+N 1800 -140 1800 20 {lab=vss}
+N 1800 20 1800 120 {lab=vss}
+N 1600 -320 1640 -320 {lab=vbpc}
+N 1600 -140 1640 -140 {lab=vbnc}
+N 1680 -230 2300 -230 {lab=out}
+N 2300 -230 2900 -230 {lab=out}
+N 2900 -230 3020 -230 {lab=out}
+N 2300 -230 2300 -170 {lab=out}
+N 2300 -110 2300 120 {lab=vss}
+N 2220 -140 2260 -140 {lab=vbpc}
+N 2300 -140 2480 -140 {lab=vdd}
+N 2480 -140 2480 -620 {lab=vdd}
+N 2900 -230 2900 -160 {lab=out}
+N 2900 -100 2900 120 {lab=vss}
+C {iopin.sym} 120 -620 0 1 {name=p_vdd lab=vdd}
+C {iopin.sym} 120 120 0 1 {name=p_vss lab=vss}
+C {iopin.sym} 1300 -340 0 0 {name=p_in lab=in}
+C {iopin.sym} 700 -340 0 1 {name=p_ref lab=ref}
+C {iopin.sym} 3020 -230 0 0 {name=p_out lab=out}
+C {iopin.sym} 1040 -20 0 0 {name=p_vbn lab=vbn}
+C {iopin.sym} 900 -560 0 1 {name=p_vbp lab=vbp}
+C {iopin.sym} 400 -140 0 0 {name=p_vbnc lab=vbnc}
+C {iopin.sym} 400 -320 0 0 {name=p_vbpc lab=vbpc}
+C {lab_pin.sym} 1600 -320 0 0 {name=l_vbpc lab=vbpc}
+C {lab_pin.sym} 1600 -140 0 0 {name=l_vbnc lab=vbnc}
+C {lab_pin.sym} 2220 -140 0 0 {name=l_vbpc_clamp lab=vbpc}
+C {lab_wire.sym} 900 -400 0 0 {name=l_tail lab=tail}
+C {lab_wire.sym} 640 -60 0 0 {name=l_fold_mirror lab=fold_mirror}
+C {lab_wire.sym} 1440 -60 0 0 {name=l_fold_out lab=fold_out}
+C {lab_wire.sym} 440 -230 0 0 {name=l_mirror lab=mirror}
+C {lab_wire.sym} 320 -440 3 0 {name=l_top_mirror lab=top_mirror}
+C {lab_wire.sym} 1680 -440 3 0 {name=l_top_out lab=top_out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -560 0 0 {name=tail model=sg13_hv_pmos spiceprefix=X w=32u l=1u ng=4 m=1 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {4 units, 40 uA} 1120 -575 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -340 0 1 {name=in model=sg13_hv_pmos spiceprefix=X w=20u l=0.45u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {20 uA, gm near 205 uS} 1240 -290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -340 0 0 {name=ref model=sg13_hv_pmos spiceprefix=X w=20u l=0.45u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {20 uA, gm near 205 uS} 760 -290 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 20 0 0 {name=sink_out model=sg13_hv_nmos spiceprefix=X w=16u l=1u ng=4 m=1 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {4 units, 40 uA, 20 uA left per branch} 1820 5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 20 0 1 {name=sink_mirror model=sg13_hv_nmos spiceprefix=X w=16u l=1u ng=4 m=1 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {4 units, 40 uA, 20 uA left per branch} 180 5 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -140 0 0 {name=ncas_out model=sg13_hv_nmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {short and narrow, fold pole above 600 MHz} 1820 -155 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -140 0 1 {name=ncas_mirror model=sg13_hv_nmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {short and narrow, fold pole above 600 MHz} 180 -155 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1660 -500 0 0 {name=top_out model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {small, gate load sets the mirror pole} 1820 -515 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -500 0 1 {name=top_mirror model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {small, gate load sets the mirror pole} 180 -515 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1660 -320 0 0 {name=pcas_out model=sg13_hv_pmos spiceprefix=X w=16u l=0.5u ng=2 m=1 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {cascode of the mirror, kept small} 1820 -335 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -320 0 1 {name=pcas_mirror model=sg13_hv_pmos spiceprefix=X w=16u l=0.5u ng=2 m=1 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {cascode of the mirror, kept small} 180 -335 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -140 2 1 {name=clamp model=sg13_hv_pmos spiceprefix=X w=16u l=0.5u ng=4 m=1 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {clamp, cascode VGS under 3.3 V} 2320 -75 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 -130 0 0 {name=comp model=cap_cmim spiceprefix=X w=7.7u l=7.7u m=1}
+T {about 90 fF, unity gain near 245 MHz} 2920 -60 0 0 0.25 0.25 {}
