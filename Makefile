@@ -2,15 +2,16 @@
 
 CELLS := ota_core boost_n boost_p cmfb bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists schematics pulse test unit signoff results opreport step-tolerance rsil-noise plots clean
+.PHONY: all netlists layout layout-rules pulse test unit signoff results opreport step-tolerance rsil-noise crossings plots clean
 
-all: netlists pulse
+all: netlists layout pulse
 
 netlists: $(NETLISTS) build/op_saves.spice
 
@@ -25,9 +26,30 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 build/op_saves.spice: $(NETLISTS) scripts/opreport.tcl
 	@tclsh scripts/opreport.tcl saves
 
-# type the schematics out again after a change to cells/*.cir
-schematics:
-	@for cell in $(CELLS); do tclsh xschem/gen_schematic.tcl cells/$$cell.cir xschem || exit 1; done
+
+# ota_amp drawn by hand in Magic, and the netlist that LVS compares it with
+layout: build/layout/ota_amp.gds build/ota_amp_schematic.spice
+
+build/layout/ota_amp.gds: layout/ota_amp.tcl
+	@mkdir -p build/layout
+	@echo "layout ota_amp"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_amp.tcl > build/layout/ota_amp.log 2>&1 \
+	    || { cat build/layout/ota_amp.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for ota_amp"; cat build/layout/ota_amp.log; exit 1; }
+
+build/ota_amp_schematic.spice: build/xschem/ota_core.spice build/xschem/boost_n.spice build/xschem/boost_p.spice spice/ota_amp.spice
+	@cat $^ > $@
+
+# flat CIF of the layout for the project's own LU.b and wide-line checks;
+# Magic still writes a CIF when a subcell is missing, so that message fails
+build/layout/ota_amp.cif: build/layout/ota_amp.gds
+	@rm -f $@
+	@printf 'gds read build/layout/ota_amp.gds\nload ota_amp\nflatten ota_amp_flat\nload ota_amp_flat\ncif ostyle gdsii\ncif write build/layout/ota_amp\nquit -noprompt\n' \
+	    | magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/ota_amp.cif.log 2>&1
+	@if grep -q "couldn't be read" build/layout/ota_amp.cif.log || ! test -s $@; then cat build/layout/ota_amp.cif.log; rm -f $@; exit 1; fi
+
+layout-rules: build/layout/ota_amp.cif
+	tclsh scripts/layout_rules.tcl build/layout/ota_amp.cif
 
 benches/pulse_source.spice benches/pulse_bits.txt: scripts/pulse_pattern.tcl
 	tclsh scripts/pulse_pattern.tcl
@@ -36,7 +58,7 @@ pulse: netlists
 	signoff sim signoff/inctia.toml tia_pulse --corner $(CORNER)
 
 opreport: netlists
-	signoff sim signoff/inctia.toml op_report --corner $(CORNER)
+	signoff sim signoff/inctia.toml op_report --corner $(CORNER) --schematic
 	@cat build/signoff/inctia.sim.op_report/spec/op_report/$(CORNER)/post.log
 
 step-tolerance: netlists
@@ -45,6 +67,11 @@ step-tolerance: netlists
 	signoff sim signoff/inctia.toml tia_step_loose --corner $(CORNER)
 	@grep "analysis time" build/signoff/inctia.sim.tia_step_loose/spec/tia_step_loose/$(CORNER)/run.log
 
+# every block's shortest bench at the crossings; outside CI, results recorded in doc/design_review.rst
+crossings: netlists
+	signoff run crossings/crossings.toml; status=$$?; \
+	    cat build/signoff/crossings/spec/table.md; exit $$status
+
 rsil-noise:
 	@mkdir -p build/rsil_noise
 	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/rsil_noise.sp build/rsil_noise
@@ -52,9 +79,10 @@ rsil-noise:
 
 unit:
 	tclsh tests/run_tests.tcl
+	tclsh tests/rules_tests.tcl
 
 # every configuration, then the bench times, the README check and the open items
-signoff: netlists
+signoff: netlists layout layout-rules
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -73,5 +101,6 @@ clean:
 	rm -rf build
 
 # datasheet plots from the last signoff run; needs gnuplot
-plots:
+plots: layout
 	tclsh scripts/plots.tcl
+	klayout -zz -r scripts/layout_plot.py
