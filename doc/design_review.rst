@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan of inctia was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A second review of the plan added S1 and S2. Figures come from the schematic; tt is tt, 3.3 V, 27 C, slow_cold is ss, 3.0 V, -40 C with wcs passives, and fast_hot is ff, 3.6 V, 85 C with bcs passives.
+The plan of inctia was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A second review of the plan added S1 and S2, and a review of the first circuit added R9 to R12. tt is tt, 3.3 V, 27 C, slow_cold is ss, 3.0 V, -40 C with wcs passives, and fast_hot is ff, 3.6 V, 85 C with bcs passives.
+
+Two runs give the figures of R9 to R12 and of the rows updated with them. ``signoff run signoff/inctia.toml`` simulates the extracted ota_amp with cmfb and bias from their schematics. ``make crossings`` (crossings/crossings.toml, outside CI) simulates every block from its schematic at the three named corners and at nine crossings: ss at -40 C and 85 C (3.0 V), and ff at -40 C (3.6 V) and 85 C (3.0 V and 3.6 V), each with bcs, wcs or typical passives.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +23,17 @@ The plan of inctia was reviewed before design work by reviewers who had only the
      - Cf of 0.2 pF with 1.25 pF at the input gives about 19 % overshoot at tt and 23 to 25 % at the fast corner.
      - serious
      - Cf of 0.33 pF (cap_cmim 14.7 x 14.7 um).
-     - ``signoff run``: step overshoot 2.6 % at tt and 5.2 % at fast_hot, bandwidth 58.2 MHz at tt. The crossing ss, -40 C, bcs has not been run; open for the crossing runs.
+     - ``signoff run``: step overshoot 2.5 % at tt and 5.1 % at fast_hot, bandwidth 58.3 MHz at tt. ``make crossings``: the highest overshoot of any crossing is 6.8 % at ss, -40 C, 3.0 V, bcs (87.9 MHz). Closed.
    * - R3
      - A fixed vrefn or vrefp leaves the input pair or the loads near triode at the corners, costing 6 to 13 dB of gain.
      - moderate
      - vrefn from a replica input device plus 0.35 V across rppd; vrefp from a PMOS load replica diode (see the design notes).
-     - op_report gives the least core VDS - VDSAT as 239 mV at tt, 287 mV at slow_cold, 191 mV at fast_hot and 229 mV at ss, 3.0 V, 85 C (``--corner slow_cold --at temp=85``); ota_gain there is 117.4 dB. Open until the report runs at every crossing.
+     - ``make crossings`` runs op_report at every corner and crossing: every device of ota_amp, core and boosters, keeps 84 mV or more of VDS - VDSAT (ss, -40 C, any passives; see R11). ota_gain is 112.0 dB or more there, the least at ff, 85 C, 3.0 V, wcs. Closed.
    * - R4
      - rsil spreads 1.97 to 1 over the ranges against a 1.5 to 1 window, so some crossings miss the transimpedance window.
      - serious
      - rsil stays, as the specification names it; Rf is centred on 2 (Rf - 1/gm) for the typical sheet (S1). The crossing misses are recorded here and in the datasheet; rppd is the documented alternative.
-     - ``signoff sim`` of tia_ac and tia_step: ff, -40 C, 3.6 V, bcs gives 13.73 kOhm, 89.5 MHz, 6.3 % overshoot, 20.4 ns; ss, 85 C, 3.0 V, wcs gives 27.34 kOhm, 39.5 MHz, 0.6 %, 29.1 ns. Both miss the window, and the second misses 40 MHz. The crossings ss, -40 C, bcs and ff, 85 C, 3.0 V, wcs need corners that the configuration does not have; open.
+     - ``make crossings``: ss, -40 C, bcs gives 13.71 kOhm; ff, -40 C, 3.6 V, bcs 13.75 kOhm; ss, 85 C, 3.0 V, wcs 27.36 kOhm and 39.47 MHz; ff, 85 C, 3.0 V, wcs 27.40 kOhm and 39.53 MHz; ff, 85 C, 3.6 V, wcs 27.41 kOhm and 39.50 MHz. These miss the window as predicted, and step settling stays at 29 ns or less there. The three that temperature reaches from a named corner are project rows of signoff/inctia.toml and stand in signoff/pending with their figures. Open, because no rsil value holds them.
    * - R5
      - An ota_gain bench driven by photocurrent reads gm times Rf, about 28 dB.
      - serious
@@ -41,7 +43,7 @@ The plan of inctia was reviewed before design work by reviewers who had only the
      - vcmfb driving the whole PMOS loads gives a common-mode crossover of 95 to 135 MHz and 25 to 45 % overshoot.
      - serious
      - vcmfb drives a quarter of each load (10 of 40 PMOS units).
-     - cm_step: 7.4 % at tt, 5.9 % at slow_cold, 8.8 % at fast_hot (``signoff run``). The common-mode loop-gain bench with a DC-preserving break was run only on the block bench of cmfb (32 MHz, 75 degrees); it is not in the repository yet, and the crossings are not run. Open.
+     - cm_loop breaks the loop at vcmfb with an inductor and drives the load side through a capacitor, so the closed loop's operating point is kept: 23.2 MHz and 87.3 degrees at tt, 96.8 degrees at slow_cold, 83.5 degrees at fast_hot (``signoff run``, project row cm_phase_margin of 45 degrees or more), and 75.4 degrees or more at every crossing (``make crossings``). cm_step gives 7.7 %, 6.3 % and 9.0 %, and 11.6 % at most at the crossings. Closed.
    * - R7
      - The 0.1 % band of the step is near the default reltol error at a 1.5 V node, so settle_ns could time numerical error.
      - moderate
@@ -51,7 +53,7 @@ The plan of inctia was reviewed before design work by reviewers who had only the
      - Rail-to-rail drivers and level shifters of the range switches put 3.6 V on gates rated for 3.3 V.
      - moderate
      - Switch drivers and level shifters keep every gate at 3.3 V or less.
-     - The switches and level shifters are not built. op_report at fast_hot (3.6 V) gives a largest steady-state VGS of 1.40 V over every device of the present circuit. Open.
+     - The switches and level shifters are not built. The gate_stress bench (see R10) reports the largest VGS, VGD and VDS of every device over a transient and will cover them. Open.
    * - S1
      - The output must sink the photocurrent, so the transimpedance is 2 (Rf - 1/gm); with Rf near 10 kOhm the typical sheet gives about 15 kOhm at -40 C.
      - serious
@@ -62,3 +64,23 @@ The plan of inctia was reviewed before design work by reviewers who had only the
      - moderate
      - The rule is written into the controller's description (doc/range_controller.md): at most 100 MHz, a mask of 8 cycles, data_valid low in reset, and the full count after reset release and after every range change.
      - The controller is not built; its rows and this case stand in signoff/pending. Not built yet.
+   * - R9
+     - A 100 uA overload pulse of 200 ns, then a 10 uA step 200 ns later, settles in 645 ns at tt and 1048 ns at ff, 3.0 V, 85 C, wcs, because the common-mode loop winds up while a sense follower is off and the fold sink of xpa cannot take the whole tail.
+     - serious
+     - The fold sink xsfa has 14 units against a 12-unit tail, and a PMOS clamp holds vcmfb within a threshold of vbpc (see the design notes).
+     - tia_overload, project rows overload_settling and overload_cm: 21.2, 20.9 and 27.9 ns, and the common mode back within 50 mV after 0.19, 0.25 and 0.12 us at tt, slow_cold and fast_hot (``signoff run``); 29.3 ns and 0.24 us at worst over the crossings (``make crossings``). The first run confirmed 642.7 ns at tt. tia_step, cm_step and tia_startup still meet their rows. Closed.
+   * - R10
+     - Under 100 uA of steady photocurrent at fast_hot, boost_n drives the NMOS cascode gate to vdd (3.36 V from gate to source) and the cmfb follower xfn sees 3.34 V from gate to drain.
+     - serious
+     - A PMOS clamp at the output of boost_n (gate on vbpc, 16/0.5 um), and a cascode from vdd on the drain of every cmfb follower, the replica included.
+     - gate_stress, project rows stress_vgs, stress_vgd and stress_vds at fast_hot: 2.91, 2.89 and 3.16 V (``signoff run``). At ff, 85 C, 3.6 V, wcs: 2.93, 2.91 and 3.17 V. The most at any crossing is 3.25 V of VDS on the boost_n clamp at ff, -40 C, 3.6 V (``make crossings``). The first run confirmed 3.37 V. Closed.
+   * - R11
+     - xcndiode of boost_p keeps 23.6 mV of VDS - VDSAT at fast_hot, and xcnout 51 mV at slow_cold.
+     - moderate
+     - The NMOS cascodes of boost_p went from 16/0.5 um to 4/1 um, which lowers the mirror drains.
+     - op_report in ``make crossings``: every device of ota_amp keeps 84.5 mV or more (101 mV at tt, 84.5 mV at slow_cold, 109 mV at fast_hot, 84.5 mV at worst over the crossings). The first run confirmed 23.6 mV. Closed.
+   * - R12
+     - ss with typical passives at -40 C gives 16.000 kOhm, on the limit; the window left by rsil is about 0.4 % of Rf wide.
+     - moderate
+     - Rf centred between the temperature ends at both process extremes (four strips of 266.95 um). rsil's own spread leaves no more margin, and the datasheet states it.
+     - ``make crossings``: 16.02 kOhm at ss, -40 C and 23.98 kOhm at ff, 85 C with typical passives, about 0.1 % inside the window at each end. The project row transimpedance_typical_sheet gives 16.04 and 23.95 kOhm at tt. Closed.

@@ -66,3 +66,14 @@ draw pulse "set xrange \[0.2:3.4\]
 set xlabel 'time (us)'
 set ylabel 'differential output (mV)'
 plot '[data tia_pulse tt tia_pulse.txt]' using (\$1*1e6):(\$2*1e3) with lines lw 1.5 [dict get $styles tt] title 'tt, 10 uA pp, 50 ns bits'"
+
+# overload pulse and the step after it
+set parts {}
+foreach corner $corners {
+    lappend parts "'[data tia_overload $corner tia_overload.txt]' using (\$1*1e9):(\$4*1e3-1500) with lines lw 2 [dict get $styles $corner] title '$corner'"
+}
+draw overload "set xrange \[0:1000\]
+set xlabel 'time (ns); 100 uA from 100 to 300 ns, 10 uA step at 500 ns'
+set ylabel 'output common mode - 1.5 V (mV)'
+set key bottom right
+plot [join $parts {, }]"

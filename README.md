@@ -28,35 +28,37 @@ A current that flows into inp and out of inn leaves through the feedback resisto
 | boost_p | xschem leaf | xschem/boost_p.sch |
 | cmfb | xschem leaf | xschem/cmfb.sch |
 | bias | xschem leaf | xschem/bias.sch |
-| ota_amp | SPICE | spice/ota_amp.spice |
+| ota_amp | SPICE, and the drawn layout | spice/ota_amp.spice, layout/ota_amp.tcl |
 | tia | SPICE | spice/tia.spice |
 
-The leaf schematics are typed out by xschem/gen_schematic.tcl from the cell descriptions in cells/, which hold each device with the reason for its size. Edit a .cir file and run `make schematics`.
+The leaf schematics are drawn by hand in xschem, with the reason for each size beside its device, and each is the one source of its netlist. ota_amp, the core with its four boosters, is drawn in Magic by layout/ota_amp.tcl from the kit's device generators: the input pair as A B B A with dummies at both ends, the two halves mirrored about the pair's axis, and both boosters of each kind side by side in the same orientation. cmfb, bias and the feedback network stay schematic, with estimated wire loads, until the specification stands.
+
+![ota_amp layout](doc/plots/ota_amp_layout.png)
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads, no layout), simulated by `signoff run signoff/inctia.toml` at the corners named in the column heads: tt is tt, 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C with wcs passives; fast_hot is ff, 3.6 V, 85 C with bcs passives. The offset is untrimmed, a sigma over 30 fixed-seed mismatch samples. Rows marked not built have no bench yet and are listed in signoff/pending.
+Every figure below is simulated by `signoff run signoff/inctia.toml` at the corners named in the column heads: tt is tt, 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C with wcs passives; fast_hot is ff, 3.6 V, 85 C with bcs passives. Each bench simulates ota_amp from its extracted layout (Magic extraction with wiring capacitance) and cmfb, bias and the feedback network from their schematics with estimated wire loads. signoff marks such a figure "on the schematic", because cmfb and bias have no layout yet. The other column holds the crossings that temperature or supply reach from a named corner, the typical sheet at both temperature ends, and the mismatch samples. The offset is untrimmed, a sigma over 30 fixed-seed mismatch samples. Rows marked not built have no bench yet, and they and every missed row are listed in signoff/pending.
 
 <!-- results: written by scripts/results_table.tcl from the last signoff run -->
 | row | limit | unit | tt | slow_cold | fast_hot | other |
 |---|---|---|---|---|---|---|
-| transimpedance | 16 to 24 | kOhm | 20.24 | 18.31 | 20.52 |  |
-| bandwidth | >= 40 | MHz | 58.17 | 58.39 | 62.13 |  |
-| noise | <= 12 | nA rms | 6.858 | 6.242 | 7.547 |  |
-| ota_gain | >= 90 | dB | 120.8 | 122.7 | 117.2 |  |
-| step_overshoot | <= 15 | % | 2.641 | 1.306 | 5.237 |  |
-| step_settling | <= 60 | ns | 21.23 | 20.67 | 28.09 |  |
+| transimpedance | 16 to 24 | kOhm | 20.26 | 18.32 | 20.54 |  |
+| bandwidth | >= 40 | MHz | 58.34 | 58.49 | 62.44 |  |
+| noise | <= 12 | nA rms | 6.765 | 6.158 | 7.448 |  |
+| ota_gain | >= 90 | dB | 120.8 | 122.4 | 117.2 |  |
+| step_overshoot | <= 15 | % | 2.53 | 1.207 | 5.137 |  |
+| step_settling | <= 60 | ns | 21.17 | 20.59 | 27.88 |  |
 | startup_cm | <= 2 | us | 0 | 0 | 0 |  |
-| supply_current | <= 3 | mA | 1.415 |  |  |  |
-| function_scale_typical | 16 to 24 | kOhm | 20.24 |  |  |  |
-| function_clean_typical | <= 1 | % | 4.358e-5 |  |  |  |
-| function_scale | 16 to 24 | kOhm | 20.24 | 18.31 | 20.52 |  |
-| function_clean | <= 1 | % | 4.358e-5 | 2.745e-6 | 0.000376 |  |
-| booster_ncas_p | <= 20 | % | 0.005367 | 0.00765 | 0.1327 |  |
-| booster_ncas_n | <= 20 | % | 0.005367 | 0.00765 | 0.1327 |  |
-| booster_pcas_p | <= 20 | % | 0.4291 | 0.6806 | 0.3885 |  |
-| booster_pcas_n | <= 20 | % | 0.4291 | 0.6806 | 0.3885 |  |
-| cm_loop | <= 20 | % | 7.344 | 5.873 | 8.806 |  |
+| supply_current | <= 3 | mA | 1.502 |  |  |  |
+| function_scale_typical | 16 to 24 | kOhm | 20.26 |  |  |  |
+| function_clean_typical | <= 1 | % | 3.666e-5 |  |  |  |
+| function_scale | 16 to 24 | kOhm | 20.26 | 18.32 | 20.54 |  |
+| function_clean | <= 1 | % | 3.666e-5 | 1.901e-6 | 0.0003267 |  |
+| booster_ncas_p | <= 20 | % | 0.03153 | 0.03734 | 0.03011 |  |
+| booster_ncas_n | <= 20 | % | 0.03227 | 0.03808 | 0.03091 |  |
+| booster_pcas_p | <= 20 | % | 0.008369 | 0.008205 | 0.008806 |  |
+| booster_pcas_n | <= 20 | % | 0.008379 | 0.008217 | 0.008818 |  |
+| cm_loop | <= 20 | % | 7.687 | 6.313 | 9.025 |  |
 | model_bandwidth | <= 10 | % | not built | | | |
 | logic_bench | <= 0 |  | not built | | | |
 | logic_reset | <= 0 |  | not built | | | |
@@ -65,9 +67,27 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 | logic_slack_slow_hold | >= 0 | ns | not built | | | |
 | logic_slack_fast_setup | >= 0 | ns | not built | | | |
 | logic_slack_fast_hold | >= 0 | ns | not built | | | |
-| offset (stretch) | <= 6 | mV |  |  |  | 2.39 (tt, sigma of 30 samples) |
-| spot_noise (stretch) | <= 1.1 | pA/rtHz | 0.9746 |  |  |  |
-| transimpedance_typical_sheet | 16 to 24 | kOhm |  |  |  | 16.02 (tt temp=-40), 23.93 (tt temp=85) |
+| offset (stretch) | <= 6 | mV |  |  |  | 1.951 (tt, sigma of 30 samples) |
+| spot_noise (stretch) | <= 1.1 | pA/rtHz | 0.9689 |  |  |  |
+| transimpedance_typical_sheet | 16 to 24 | kOhm |  |  |  | 16.04 (tt temp=-40), 23.95 (tt temp=85) |
+| overload_settling | <= 60 | ns | 21.24 | 20.87 | 27.88 |  |
+| overload_cm | <= 2 | us | 0.1877 | 0.2548 | 0.1167 |  |
+| stress_vgs | <= 3.3 | V |  |  | 2.91 |  |
+| stress_vgd | <= 3.3 | V |  |  | 2.889 |  |
+| stress_vds | <= 3.3 | V |  |  | 3.157 |  |
+| cm_phase_margin | >= 45 | deg | 87.34 | 96.81 | 83.52 |  |
+| startup_cm_mismatch | <= 2 | us |  |  |  | 0 (worst of 30 samples at tt) |
+| transimpedance_slow_hot | 16 to 24 | kOhm |  |  |  | 27.36 (slow_cold temp=85) |
+| bandwidth_slow_hot | >= 40 | MHz |  |  |  | 39.58 (slow_cold temp=85) |
+| step_settling_slow_hot | <= 60 | ns |  |  |  | 28.91 (slow_cold temp=85) |
+| transimpedance_fast_cold | 16 to 24 | kOhm |  |  |  | 13.75 (fast_hot temp=-40) |
+| bandwidth_fast_cold | >= 40 | MHz |  |  |  | 89.97 (fast_hot temp=-40) |
+| step_overshoot_fast_cold | <= 15 | % |  |  |  | 6.209 (fast_hot temp=-40) |
+| transimpedance_fast_low | 16 to 24 | kOhm |  |  |  | 20.54 (fast_hot vdd=3.0) |
+| bandwidth_fast_low | >= 40 | MHz |  |  |  | 62.41 (fast_hot vdd=3.0) |
+| step_overshoot_fast_low | <= 15 | % |  |  |  | 5.262 (fast_hot vdd=3.0) |
+| step_settling_fast_low | <= 60 | ns |  |  |  | 28.02 (fast_hot vdd=3.0) |
+| overload_settling_fast_low | <= 60 | ns |  |  |  | 28.01 (fast_hot vdd=3.0) |
 <!-- end of results -->
 
 The main job, `make`, runs the 64-bit photocurrent pulse train at tt.
@@ -84,22 +104,27 @@ The main job, `make`, runs the 64-bit photocurrent pulse train at tt.
 
 ## Building and testing
 
-You need the chip tools that this machine image provides: ngspice, xschem, Tcl, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+You need the chip tools that this machine image provides: ngspice, xschem, Magic, KLayout, Tcl, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 ```
-make           # netlist the schematics and run the pulse train at tt
-make test      # the tests that CI runs: measurement tests, then signoff run on every configuration
+make           # netlist the schematics, draw ota_amp and run the pulse train at tt
+make test      # the tests that CI runs: measurement and layout-rule tests, then signoff run on every configuration
 ```
 
 `.ci/run` installs the Debian packages it needs and calls `make test`. Other targets:
 
 | target | what it does |
 |---|---|
-| `make opreport CORNER=tt` | VDS - VDSAT and VGS of every MOS device after a settled transient |
+| `make layout` | draws ota_amp in Magic (build/layout/ota_amp.gds) and writes the netlist that LVS compares it with |
+| `make layout-rules` | the project's own check of LU.b and the wide-line spacing rules on the layout |
+| `make opreport CORNER=tt` | VDS - VDSAT and VGS of every MOS device after a settled transient, on the schematic |
+| `make crossings` | the shortest bench of each block at the crossings of process, passives, supply and temperature (crossings/crossings.toml, outside CI) |
 | `make step-tolerance` | tia_step at reltol 1e-5 and 1e-4, with the CPU time of each |
 | `make rsil-noise` | one rsil strip in .noise against 4kT/R |
-| `make schematics` | types the leaf schematics out again from cells/ |
 | `make results` | writes the table above from the last signoff run |
+| `make plots` | the datasheet's curves (needs gnuplot) and the layout picture (KLayout) |
+
+The layout picture is drawn by scripts/layout_plot.py, the one script that is not Tcl, because KLayout runs its scripts in Python or Ruby.
 
 While you design, `signoff sim signoff/inctia.toml BENCH --corner tt` runs one bench at one corner.
 

@@ -30,14 +30,37 @@ With Rf at 9.85 kOhm the typical rsil sheet gave 15.11 kOhm at -40 C and 22.58 k
 - The noise integral was a trapezoid over squared density and read 1.6 ppm high on a ramp. It now integrates a linear density exactly.
 - The settling measurement took the last sample as the final level, so a tail still drifting at the end of the window could never fail. The final level is now the mean of the last 5 % of the window, and a trace outside the band at the end raises an error.
 
+### The common-mode loop wound up under overload
+
+A 100 uA balanced pulse of 200 ns, followed 200 ns later by the normal 10 uA step, gave a settling time of 643 ns at tt, 551 ns at fast_hot and 1047 ns at ff, 3.0 V, 85 C with wcs passives (`signoff sim signoff/inctia.toml tia_overload`, and the same deck at the crossing in a scratch run). The low output fell to 0.24 V and switched its sense follower off, so the sensed midpoint read high and vcmfb rose to vdd. After the pulse the fold sink of xpa (6.5 units) could not take the 12-unit tail, xpa went into triode, and the loop lost its gain while vcmfb crept back at about 0.6 V/us. The fold sink xsfa now has 14 units and its cascode xcfa carries the 80 uA left over at the density of xcfb. That alone gave 28 ns at tt but still 89 ns at ff, 3.0 V, 85 C, wcs, because vcmfb had wound up by 0.73 V. A PMOS clamp (xclamp, gate on vbpc) now stops vcmfb about a threshold above vbpc, which leaves 0.1 V or more above its normal level. tia_overload gives 21 to 28 ns at the three corners, and 28 ns at that crossing (`make crossings`).
+
+### Gate stress under a steady overload
+
+With 100 uA of steady photocurrent at fast_hot the input pair's low side collapsed sn_n to 0.24 V, and boost_n drove the NMOS cascode gate to vdd, so XMCN_N saw 3.37 V from gate to source. The cmfb follower xfn saw 3.35 V from gate to drain (gate_stress at fast_hot). boost_n now has a PMOS clamp from its output to vss with its gate on vbpc. The first clamp, 2/0.5 um, could not sink the 40 uA that the booster's mirror pushes and left the gate at 3.40 V. At 8/0.5 um it held the gate near 3.2 V, but the crossings run then showed a VDS of 3.31 V on the clamp itself, for about a nanosecond as the overload began at ff, 3.6 V, -40 C. At 16/0.5 um the clamp catches that edge too (3.25 V). The three cmfb followers now have a cascode from vdd (gate and drain on vdd), the replica included, so each follower drain sits a VGS below vdd. The cmfb clamp first returned its current to vss and saw 3.32 V from vcmfb to vss at ff, 3.6 V, 85 C, wcs, so its drain now goes to folda, which xsfa sinks anyway. Both clamps carry under 0.3 uA in normal operation (scratch operating-point runs at the three corners and ff, 3.0 V, 85 C, wcs).
+
+### Transimpedance centred again
+
+The crossings run gave 16.000 kOhm at ss, -40 C and 23.955 kOhm at ff, 85 C, both with typical passives, so the low end had no margin left while the high end had 0.2 %. The four rsil strips went from 266.7 to 266.95 um, which gives 16.016 and 23.978 kOhm (`signoff sim crossings/crossings.toml tia_ac`), about 0.1 % inside the window at each end. rsil's own spread over temperature leaves no more room than that.
+
+### Layout traps
+
+- `magic::gencell_makecell` names a generated cell by a short hash of its parameters. Two devices whose hashes clashed were drawn into one cell, which corrupted it. layout/ota_amp.tcl renames every generated cell as soon as it is made.
+- Magic has commands of its own named `wire`, `snap` and `instance`, so the layout script defines no procs with those names.
+- Magic writes a CIF even when a subcell cannot be read, with a message only. The CIF rule of the Makefile fails on that message.
+
+### boost_p cascodes short of headroom
+
+op_report gave 24 mV of VDS - VDSAT on xcndiode of boost_p at fast_hot and 51 mV on xcnout at slow_cold. xcndiode's drain is one mirror VGS above vss, and its source sat only 0.19 V below that. xcnout's drain is the PMOS cascode gate, which is low at slow_cold. Both NMOS cascodes went from 16/0.5 um to 4/1 um, so their higher VGS lowers the mirror drains, and the mirror keeps enough VDS. The least margin of these four devices is now 84 mV, at slow_cold and ss, -40 C with typical passives (scratch operating-point runs at eight corners).
+
 ## Departures from the architecture
 
 - vrefp comes from a PMOS load replica run as a diode at a quarter of the load's current density, so it sits near vdd - 0.81 V rather than vdd - 0.45 V. A replica at the load's own density gives vbp, and shifting it up needs headroom that vdd cannot give. The load keeps 576 mV of VDS - VDSAT at tt and the PMOS cascode 695 mV (op_report, tt).
 - The ibias pin is the gate of the NMOS unit device, so it is also the vbn bias line.
-- The common-mode loop crosses over near 32 MHz with 75 degrees of margin in the block bench of cmfb (with a stand-in core and ideal boosters, tt), below the 50 MHz of the plan. Sweeps of that bench suggest, without a direct test, that 50 MHz would take about twice the pair current, beyond the 0.25 mA budget. cm_step meets its row at every corner.
+- The common-mode loop crosses over near 23 MHz with 87 degrees of phase margin at tt (cm_loop, with the loop broken at vcmfb in the whole tia), below the 50 MHz of the plan. The larger fold and the clamp of the overload repair added capacitance at vcmfb; the first circuit gave 32 MHz in a block bench of cmfb with a stand-in core. cm_step meets its row at every corner and crossing.
 - The PMOS input pair of boost_n has L = 0.45 um, and the PMOS cascodes of boost_p also use 0.45 um. Their steady-state VGS stays below 1.2 V.
 
 ## Checks run once
 
 - rsil makes thermal noise in .noise: one strip of 0.7 x 266.7 um gives the same density as 4kT/R to the printed digits (`make rsil-noise`, ratio 1).
-- The kit's sg13_hv subcircuits compute junction areas from w and ng when none are given. The schematic writer gives every MOS its as, ad, ps and pd by the same formula, so the netlists carry them explicitly.
+- The kit's sg13_hv subcircuits compute junction areas from w and ng when none are given. Every MOS of the schematics carries its as, ad, ps and pd as attributes, computed by the same formula, so the netlists give them explicitly.
+- The leaf schematics were redrawn by hand as circuits. Each drawn sheet was netlisted and compared device by device with the netlist of the sheet it replaced: every device line (name, nodes and parameters) matched for all five cells.
