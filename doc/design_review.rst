@@ -43,7 +43,7 @@ Two runs give the figures of R9 to R12 and of the rows updated with them. ``sign
      - vcmfb driving the whole PMOS loads gives a common-mode crossover of 95 to 135 MHz and 25 to 45 % overshoot.
      - serious
      - vcmfb drives a quarter of each load (10 of 40 PMOS units).
-     - cm_loop breaks the loop at vcmfb with an inductor and drives the load side through a capacitor, so the closed loop's operating point is kept: 23.2 MHz and 87.3 degrees at tt, 96.8 degrees at slow_cold, 83.5 degrees at fast_hot (``signoff run``, project row cm_phase_margin of 45 degrees or more), and 75.4 degrees or more at every crossing (``make crossings``). cm_step gives 7.7 %, 6.3 % and 9.0 %, and 11.6 % at most at the crossings. Closed.
+     - cm_loop breaks the loop at vcmfb with an inductor and drives the load side through a capacitor, so the closed loop's operating point is kept: 23.2 MHz and 87.2 degrees at tt, 96.7 degrees at slow_cold, 83.4 degrees at fast_hot (``signoff run``, project row cm_phase_margin of 45 degrees or more), and 75.4 degrees or more at every crossing (``make crossings``). cm_step gives 7.7 %, 6.3 % and 9.0 %, and 11.6 % at most at the crossings. Closed.
    * - R7
      - The 0.1 % band of the step is near the default reltol error at a 1.5 V node, so settle_ns could time numerical error.
      - moderate
@@ -68,7 +68,7 @@ Two runs give the figures of R9 to R12 and of the rows updated with them. ``sign
      - A 100 uA overload pulse of 200 ns, then a 10 uA step 200 ns later, settles in 645 ns at tt and 1048 ns at ff, 3.0 V, 85 C, wcs, because the common-mode loop winds up while a sense follower is off and the fold sink of xpa cannot take the whole tail.
      - serious
      - The fold sink xsfa has 14 units against a 12-unit tail, and a PMOS clamp holds vcmfb within a threshold of vbpc (see the design notes).
-     - tia_overload, project rows overload_settling and overload_cm: 21.2, 20.9 and 27.9 ns, and the common mode back within 50 mV after 0.19, 0.25 and 0.12 us at tt, slow_cold and fast_hot (``signoff run``); 29.3 ns and 0.24 us at worst over the crossings (``make crossings``). The first run confirmed 642.7 ns at tt. tia_step, cm_step and tia_startup still meet their rows. Closed.
+     - tia_overload, project rows overload_settling and overload_cm: 21.2, 20.8 and 27.9 ns, and the common mode back within 50 mV after 0.19, 0.25 and 0.12 us at tt, slow_cold and fast_hot (``signoff run``); 29.3 ns and 0.24 us at worst over the crossings (``make crossings``). The first run confirmed 642.7 ns at tt. tia_step, cm_step and tia_startup still meet their rows. Closed.
    * - R10
      - Under 100 uA of steady photocurrent at fast_hot, boost_n drives the NMOS cascode gate to vdd (3.36 V from gate to source) and the cmfb follower xfn sees 3.34 V from gate to drain.
      - serious

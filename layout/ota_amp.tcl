@@ -290,7 +290,7 @@ proc draw_core {} {
     foreach name {XMA1 XMB1 XMB2 XMA2} {taps $name even 2}
     hwire m3 sn_n [expr {[left XMA1] - 0.05}] [expr {[right XMA2] + 0.05}] [level_y XMA1 1]
     foreach name {XMA1 XMA2} {taps $name odd 1}
-    hwire m3 sn_p [expr {[left XMB1] - 0.05}] [expr {[right XMA2] + 0.05}] [level_y XMA1 0]
+    hwire m3 sn_p [expr {[left XMA1] - 0.05}] [expr {[right XMA2] + 0.05}] [level_y XMA1 0]
     foreach name {XMB1 XMB2} {taps $name odd 0}
     pads XMA1 inp 0 all
     gate XMA2 inp 0 all [expr {[left XMA1] - 0.05}]
@@ -740,10 +740,13 @@ if {[catch {
         trunk vbp [expr {$sign * 25}] [gate_y XML_N 0] $bus_y(vbp)
     }
 
-    # join the bias and supply buses of both channels left of the core
+    # join the bias and supply buses of both channels on both sides of the
+    # core, so that the two boosters of each kind see the same surroundings
     set i 0
     foreach net {vbn vbp vbnc vbpc vdd vss} {
-        trunk $net [expr {-40.0 + 0.9 * $i}] $bus_y(vrefn_p) $bus_y(vrefp_p)
+        foreach side {-1 1} {
+            trunk $net [expr {$side * (40.0 - 0.9 * $i)}] $bus_y(vrefn_p) $bus_y(vrefp_p)
+        }
         incr i
     }
 

@@ -44,21 +44,21 @@ Every figure below is simulated by `signoff run signoff/inctia.toml` at the corn
 |---|---|---|---|---|---|---|
 | transimpedance | 16 to 24 | kOhm | 20.26 | 18.32 | 20.54 |  |
 | bandwidth | >= 40 | MHz | 58.34 | 58.49 | 62.44 |  |
-| noise | <= 12 | nA rms | 6.765 | 6.158 | 7.448 |  |
+| noise | <= 12 | nA rms | 6.764 | 6.158 | 7.447 |  |
 | ota_gain | >= 90 | dB | 120.8 | 122.4 | 117.2 |  |
-| step_overshoot | <= 15 | % | 2.53 | 1.207 | 5.137 |  |
-| step_settling | <= 60 | ns | 21.17 | 20.59 | 27.88 |  |
+| step_overshoot | <= 15 | % | 2.529 | 1.206 | 5.134 |  |
+| step_settling | <= 60 | ns | 21.18 | 20.6 | 27.88 |  |
 | startup_cm | <= 2 | us | 0 | 0 | 0 |  |
 | supply_current | <= 3 | mA | 1.502 |  |  |  |
 | function_scale_typical | 16 to 24 | kOhm | 20.26 |  |  |  |
-| function_clean_typical | <= 1 | % | 3.666e-5 |  |  |  |
+| function_clean_typical | <= 1 | % | 3.658e-5 |  |  |  |
 | function_scale | 16 to 24 | kOhm | 20.26 | 18.32 | 20.54 |  |
-| function_clean | <= 1 | % | 3.666e-5 | 1.901e-6 | 0.0003267 |  |
-| booster_ncas_p | <= 20 | % | 0.03153 | 0.03734 | 0.03011 |  |
-| booster_ncas_n | <= 20 | % | 0.03227 | 0.03808 | 0.03091 |  |
-| booster_pcas_p | <= 20 | % | 0.008369 | 0.008205 | 0.008806 |  |
-| booster_pcas_n | <= 20 | % | 0.008379 | 0.008217 | 0.008818 |  |
-| cm_loop | <= 20 | % | 7.687 | 6.313 | 9.025 |  |
+| function_clean | <= 1 | % | 3.658e-5 | 1.842e-6 | 0.0003267 |  |
+| booster_ncas_p | <= 20 | % | 0.0316 | 0.03729 | 0.03025 |  |
+| booster_ncas_n | <= 20 | % | 0.03263 | 0.03837 | 0.0313 |  |
+| booster_pcas_p | <= 20 | % | 0.008204 | 0.008049 | 0.008625 |  |
+| booster_pcas_n | <= 20 | % | 0.008224 | 0.008071 | 0.008646 |  |
+| cm_loop | <= 20 | % | 7.662 | 6.301 | 8.988 |  |
 | model_bandwidth | <= 10 | % | not built | | | |
 | logic_bench | <= 0 |  | not built | | | |
 | logic_reset | <= 0 |  | not built | | | |
@@ -70,24 +70,24 @@ Every figure below is simulated by `signoff run signoff/inctia.toml` at the corn
 | offset (stretch) | <= 6 | mV |  |  |  | 1.951 (tt, sigma of 30 samples) |
 | spot_noise (stretch) | <= 1.1 | pA/rtHz | 0.9689 |  |  |  |
 | transimpedance_typical_sheet | 16 to 24 | kOhm |  |  |  | 16.04 (tt temp=-40), 23.95 (tt temp=85) |
-| overload_settling | <= 60 | ns | 21.24 | 20.87 | 27.88 |  |
-| overload_cm | <= 2 | us | 0.1877 | 0.2548 | 0.1167 |  |
+| overload_settling | <= 60 | ns | 21.23 | 20.81 | 27.88 |  |
+| overload_cm | <= 2 | us | 0.1879 | 0.2548 | 0.1167 |  |
 | stress_vgs | <= 3.3 | V |  |  | 2.91 |  |
 | stress_vgd | <= 3.3 | V |  |  | 2.889 |  |
 | stress_vds | <= 3.3 | V |  |  | 3.157 |  |
-| cm_phase_margin | >= 45 | deg | 87.34 | 96.81 | 83.52 |  |
+| cm_phase_margin | >= 45 | deg | 87.23 | 96.66 | 83.42 |  |
 | startup_cm_mismatch | <= 2 | us |  |  |  | 0 (worst of 30 samples at tt) |
 | transimpedance_slow_hot | 16 to 24 | kOhm |  |  |  | 27.36 (slow_cold temp=85) |
-| bandwidth_slow_hot | >= 40 | MHz |  |  |  | 39.58 (slow_cold temp=85) |
+| bandwidth_slow_hot | >= 40 | MHz |  |  |  | 39.57 (slow_cold temp=85) |
 | step_settling_slow_hot | <= 60 | ns |  |  |  | 28.91 (slow_cold temp=85) |
 | transimpedance_fast_cold | 16 to 24 | kOhm |  |  |  | 13.75 (fast_hot temp=-40) |
 | bandwidth_fast_cold | >= 40 | MHz |  |  |  | 89.97 (fast_hot temp=-40) |
-| step_overshoot_fast_cold | <= 15 | % |  |  |  | 6.209 (fast_hot temp=-40) |
+| step_overshoot_fast_cold | <= 15 | % |  |  |  | 6.206 (fast_hot temp=-40) |
 | transimpedance_fast_low | 16 to 24 | kOhm |  |  |  | 20.54 (fast_hot vdd=3.0) |
 | bandwidth_fast_low | >= 40 | MHz |  |  |  | 62.41 (fast_hot vdd=3.0) |
-| step_overshoot_fast_low | <= 15 | % |  |  |  | 5.262 (fast_hot vdd=3.0) |
+| step_overshoot_fast_low | <= 15 | % |  |  |  | 5.259 (fast_hot vdd=3.0) |
 | step_settling_fast_low | <= 60 | ns |  |  |  | 28.02 (fast_hot vdd=3.0) |
-| overload_settling_fast_low | <= 60 | ns |  |  |  | 28.01 (fast_hot vdd=3.0) |
+| overload_settling_fast_low | <= 60 | ns |  |  |  | 28 (fast_hot vdd=3.0) |
 <!-- end of results -->
 
 The main job, `make`, runs the 64-bit photocurrent pulse train at tt.

@@ -32,9 +32,9 @@ Conditions: photodiode model of 1 pF and 50 Ohm on each input, 1 pF on each outp
 | output common mode settled after the supply ramp (us) | 0 | 0 | 0 | 2 or less |
 | supply current at 3.3 V (mA) | 1.502 | | | 3 or less |
 | output offset, sigma of 30 mismatch samples (mV) | 1.95 | | | 6 or less (stretch) |
-| settling of a 10 uA step 200 ns after a 100 uA overload (ns) | 21.2 | 20.9 | 27.9 | 60 or less |
+| settling of a 10 uA step 200 ns after a 100 uA overload (ns) | 21.2 | 20.8 | 27.9 | 60 or less |
 | output common mode back within 50 mV after the overload (us) | 0.19 | 0.25 | 0.12 | 2 or less |
-| common-mode loop phase margin (degrees) | 87.3 | 96.8 | 83.5 | 45 or more |
+| common-mode loop phase margin (degrees) | 87.2 | 96.7 | 83.4 | 45 or more |
 
 The common-mode loop crosses over at 23.2 MHz at tt. Over 30 mismatch samples at tt the output common mode settles within 50 mV of 1.5 V in every sample, and 9 us after the supply ramp it lies between -21 and +33 mV of 1.5 V.
 
@@ -80,7 +80,7 @@ Below about 100 kHz the flicker noise of the devices and resistors dominates the
 
 ## Layout
 
-ota_amp measures 82 by 177 um (14,513 um2). The input pair is drawn as A B B A with a dummy at each end, the cascodes and loads are mirrored about the pair's axis, and the boosters of each kind sit side by side in the same orientation. DRC and LVS are clean under `signoff run signoff/ota_amp.toml`, and the project's own check finds every N+ area within 10.3 um of a substrate tie and no wide-line spacing violation (`make layout-rules`). cmfb, bias and the feedback network are not drawn yet.
+ota_amp measures 82 by 177 um (14,513 um2). The input pair is drawn as A B B A with a dummy at each end, the cascodes and loads are mirrored about the pair's axis, and the boosters of each kind sit side by side in the same orientation, with the bias and supply trunks drawn on both sides so that both see the same surroundings. DRC and LVS are clean under `signoff run signoff/ota_amp.toml`, and the project's own check finds every N+ area within 10.3 um of a substrate tie and no wide-line spacing violation (`make layout-rules`). cmfb, bias and the feedback network are not drawn yet.
 
 ![ota_amp layout](plots/ota_amp_layout.png)
 
