@@ -26,7 +26,6 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 build/op_saves.spice: $(NETLISTS) scripts/opreport.tcl
 	@tclsh scripts/opreport.tcl saves
 
-
 # ota_amp drawn by hand in Magic, and the netlist that LVS compares it with
 layout: build/layout/ota_amp.gds build/ota_amp_schematic.spice
 
