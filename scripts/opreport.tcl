@@ -6,48 +6,29 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# where each leaf cell sits in the op_report deck, and which count as core devices;
-# a device whose gate sits on its own rail (a dummy) is listed as off and not judged
-set placements {
-    xfe.xdut.xamp.xcore    ota_core core
-    xfe.xdut.xamp.xncas_p  boost_n  booster
-    xfe.xdut.xamp.xncas_n  boost_n  booster
-    xfe.xdut.xamp.xpcas_p  boost_p  booster
-    xfe.xdut.xamp.xpcas_n  boost_p  booster
-    xfe.xdut.xcmfb         cmfb     cmfb
-    xfe.xdut.xbias         bias     bias
+source [file join $root scripts stress.tcl]
+
+# the group of each leaf cell's instance in the op_report deck; a device whose
+# gate sits on its own rail (a dummy) is listed as off and not judged
+set groups {
+    xfe.xdut.xamp.xcore    core
+    xfe.xdut.xamp.xncas_p  booster
+    xfe.xdut.xamp.xncas_n  booster
+    xfe.xdut.xamp.xpcas_p  booster
+    xfe.xdut.xamp.xpcas_n  booster
+    xfe.xdut.xcmfb         cmfb
+    xfe.xdut.xbias         bias
 }
 
-# list the MOS devices of a cell's netlist as {name model}
-proc devices {cell} {
-    set path [file join $::root build xschem $cell.spice]
-    if {![file readable $path]} { error "opreport: no netlist $path" }
-    set handle [open $path]
-    set found {}
-    foreach line [split [read $handle] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] < 6} { continue }
-        set model [lindex $words 5]
-        if {[string match -nocase x* [lindex $words 0]] && [string match sg13_hv_?mos $model]} {
-            set gate [lindex $words 2]
-            set off [expr {($model eq "sg13_hv_nmos" && $gate eq "vss") || ($model eq "sg13_hv_pmos" && $gate eq "vdd")}]
-            lappend found [list [string tolower [lindex $words 0]] $model $off]
-        }
-    }
-    close $handle
-    if {[llength $found] == 0} { error "opreport: no MOS devices in $path" }
-    return $found
-}
-
-# every device as {label group vector-prefix}
+# every device as {label group vector-prefix}, from the netlists' hierarchy
 proc inventory {} {
     set all {}
-    foreach {place cell group} $::placements {
-        foreach device [devices $cell] {
-            lassign $device name model off
-            set label "$place.$name"
-            lappend all [list $label [expr {$off ? "off" : $group}] "@n.$place.$name.n$model"]
-        }
+    foreach device [stress::inventory] {
+        lassign $device label model drain gate
+        set parent [join [lrange [split $label .] 0 end-1] .]
+        if {![dict exists $::groups $parent]} { error "opreport: no group for $label" }
+        set off [expr {($model eq "sg13_hv_nmos" && $gate eq "0") || ($model eq "sg13_hv_pmos" && $gate eq "vdd")}]
+        lappend all [list $label [expr {$off ? "off" : [dict get $::groups $parent]}] "@n.$label.n$model"]
     }
     return $all
 }

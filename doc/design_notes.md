@@ -29,6 +29,8 @@ With Rf at 9.85 kOhm the typical rsil sheet gave 15.11 kOhm at -40 C and 22.58 k
 - The data reader accepted `nan`, because Tcl's `string is double` takes it. It now refuses nan and inf.
 - The noise integral was a trapezoid over squared density and read 1.6 ppm high on a ramp. It now integrates a linear density exactly.
 - The settling measurement took the last sample as the final level, so a tail still drifting at the end of the window could never fail. The final level is now the mean of the last 5 % of the window, and a trace outside the band at the end raises an error.
+- The first gate-stress report saved the schematic's node names, which the extracted ota_amp does not have, so its post-processor stopped on the first missing node. It now saves every node and looks an inner net of a flat extracted cell up under its underscore name (xcore_tail for xcore.tail).
+- The start-up row over mismatch printed only a settling time, which was 0 in all 30 samples, so signoff could not see that mismatch acted and refused the row. tia_startup now also prints the final common-mode error (cm_final_mv), which spreads from -21 to +33 mV over the samples.
 
 ### The common-mode loop wound up under overload
 
