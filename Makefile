@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch > ../build/xschem/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
 
-build/op_saves.spice: $(NETLISTS) scripts/opreport.tcl scripts/stress.tcl spice/ota_amp.spice spice/tia.spice benches/frontend.spice
+build/op_saves.spice: $(NETLISTS) scripts/opreport.tcl scripts/stress.tcl spice/ota_amp.spice spice/tia_amp.spice benches/frontend.spice
 	@tclsh scripts/opreport.tcl saves
 
 # ota_amp drawn by hand in Magic, and the netlist that LVS compares it with

@@ -1,6 +1,6 @@
 * booster_step: each booster loop's response to a 5 mV step on its reference
 
-.include spice/tia.spice
+.include spice/tia_amp.spice
 .option reltol=1e-5 method=gear
 .param step_np=0 step_nn=0 step_pp=0 step_pn=0
 

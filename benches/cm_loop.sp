@@ -1,6 +1,6 @@
 * cm_loop: common-mode loop gain, broken at vcmfb with the operating point kept
 
-.include spice/tia.spice
+.include spice/tia_amp.spice
 
 vdd vdd 0 {vdd}
 vcm vcmpin 0 1.5

@@ -1,9 +1,9 @@
-* frontend: tia with its photodiodes, reference pin and output loads
+* frontend: tia_amp with its photodiodes, reference pin and output loads
 
-.include spice/tia.spice
+.include spice/tia_amp.spice
 
-.subckt frontend vdd vss pdp pdn outp outn vcmpin ibias
-xdut vdd vss inp inn outp outn vcm ibias tia
+.subckt frontend vdd vss pdp pdn outp outn vcmpin ibias vddl range
+xdut vdd vss inp inn outp outn vcm ibias vddl range tia_amp
 
 * photodiodes, 1 pF and 50 Ohm a side
 cpd_p pdp vss 1p

@@ -1,6 +1,6 @@
 * ota_gain: open-loop DC gain of the OTA inside the closed loop
 
-.include spice/tia.spice
+.include spice/tia_amp.spice
 
 vdd vdd 0 {vdd}
 vcm vcmpin 0 1.5

@@ -6,5 +6,7 @@ vdd vdd 0 {vdd}
 vcm vcmpin 0 1.5
 ibias vdd ibias 10u
 ribias vdd ibias 10meg
-xfe vdd 0 pdp pdn outp outn vcmpin ibias frontend
+vvddl vddl 0 {vddl}
+vrange range 0 0
+xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend
 iph pdn pdp pwl(0 -5u 100n -5u 101n 5u)

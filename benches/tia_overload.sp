@@ -7,7 +7,9 @@ vdd vdd 0 {vdd}
 vcm vcmpin 0 1.5
 ibias vdd ibias 10u
 ribias vdd ibias 10meg
-xfe vdd 0 pdp pdn outp outn vcmpin ibias frontend
+vvddl vddl 0 {vddl}
+vrange range 0 0
+xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend
 
 * ten times full scale from 100 to 300 ns, then the normal step at 500 ns
 iph pdn pdp pwl(0 -5u 100n -5u 101n 100u 300n 100u 301n -5u 500n -5u 501n 5u)

@@ -8,7 +8,9 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vcm vcmpin 0 1.5
 ibias vdd ibias pwl(0 0 1u 10u)
 ribias vdd ibias 10meg
-xfe vdd 0 pdp pdn outp outn vcmpin ibias frontend
+vvddl vddl 0 {vddl}
+vrange range 0 0
+xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend
 iph pdn pdp dc 0
 
 .control

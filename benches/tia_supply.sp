@@ -7,7 +7,9 @@ vdd vdd 0 {vdd}
 vcm vcmpin 0 1.5
 ibias vdd ibias 10u
 ribias vdd ibias 10meg
-xfe vdd 0 pdp pdn outp outn vcmpin ibias frontend
+vvddl vddl 0 {vddl}
+vrange range 0 0
+xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend
 iph pdn pdp dc 0
 
 .control

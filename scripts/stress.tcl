@@ -11,11 +11,11 @@ namespace eval stress {
     variable sources {
         build/xschem/ota_core.spice build/xschem/boost_n.spice build/xschem/boost_p.spice
         build/xschem/cmfb.spice build/xschem/bias.spice
-        spice/ota_amp.spice spice/tia.spice benches/frontend.spice
+        spice/ota_amp.spice spice/tia_amp.spice benches/frontend.spice
     }
 
     # the deck's one instance of the front end
-    variable top {xfe frontend {vdd 0 pdp pdn outp outn vcmpin ibias}}
+    variable top {xfe frontend {vdd 0 pdp pdn outp outn vcmpin ibias vddl range}}
 }
 
 # read every .subckt of the files as a dict: name -> {ports body-lines}

@@ -228,10 +228,10 @@ case post_garbled_run_fails {
 
 # the ota_gain method must read a known amplifier's gain, not gm times Rf
 proc feedback_subckt {} {
-    set handle [open [file join $::here .. spice tia.spice]]
+    set handle [open [file join $::here .. spice tia_amp.spice]]
     set text [read $handle]
     close $handle
-    if {![regexp {(?s)\.subckt feedback .*?\.ends} $text block]} { error "no feedback subcircuit in tia.spice" }
+    if {![regexp {(?s)\.subckt feedback .*?\.ends} $text block]} { error "no feedback subcircuit in tia_amp.spice" }
     return $block
 }
 
@@ -242,7 +242,7 @@ proc ota_gain_with {gain} {
     set handle [open [file join $::here .. benches ota_gain.sp]]
     set bench [read $handle]
     close $handle
-    set bench [string map [list ".include spice/tia.spice" ""] $bench]
+    set bench [string map [list ".include spice/tia_amp.spice" ""] $bench]
     set handle [open [file join $::here cases ota_ideal.spice]]
     set ideal [read $handle]
     close $handle
@@ -426,6 +426,32 @@ case results_worst_max_either_order {
 }
 case results_worst_min_either_order {
     expr {[worst test_min {80 60 70}] == 60 && [worst test_min {60 80 70}] == 60}
+}
+
+# noise shares: a known split of 17 units of power
+source [file join $here .. scripts noise_shares.tcl]
+proc noise_case {name} {
+    set devices [lindex [shares::devices [file join $::here cases noise_shares_$name.txt]] 1]
+    return [shares::group $devices [shares::ota_devices [file join $::here cases noise_shares_cells.spice]]]
+}
+case noise_shares_known_split {
+    set groups [noise_case good]
+    expr {abs([dict get $groups feedback] - 3e-9) < 1e-15 && abs([dict get $groups input_pair] - 2e-9) < 1e-15
+        && abs([dict get $groups loads] - 1e-9) < 1e-15 && abs([dict get $groups boosters] - 1e-9) < 1e-15
+        && abs([dict get $groups cmfb] - 1e-9) < 1e-15 && abs([dict get $groups photodiode_bench] - 1e-9) < 1e-15
+        && [dict get $groups tail] == 0 && [dict get $groups booster_caps] == 0}
+}
+case noise_shares_missing_device_fails {
+    fails { noise_case short }
+}
+case noise_shares_garbled_fails {
+    fails { noise_case garbled }
+}
+case noise_shares_unknown_device_fails {
+    fails { noise_case unknown }
+}
+case noise_shares_missing_file_fails {
+    fails { shares::devices [file join $::here cases no_such_file.txt] }
 }
 
 finish tests

@@ -1,4 +1,4 @@
-* tia: fully differential photocurrent transimpedance amplifier
+* tia_amp: the analog part of the tia, amplifier and feedback
 
 .include spice/ota_amp.spice
 
@@ -11,7 +11,7 @@ xrf4 rf3 in vss rsil w=0.7u l=266.95u b=0
 xcf out in cap_cmim w=14.7u l=14.7u m=1
 .ends
 
-.subckt tia vdd vss inp inn outp outn vcm ibias
+.subckt tia_amp vdd vss inp inn outp outn vcm ibias vddl range
 xamp vdd vss inp inn outp outn ibias vbp vbnc vbpc vcmfb vrefn vrefn vrefp vrefp ota_amp
 xcmfb vdd vss outp outn vcm vcmfb ibias vbp vbnc vbpc cmfb
 xbias vdd vss ibias vcm vbnc vbp vbpc vrefn vrefp bias

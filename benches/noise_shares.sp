@@ -1,0 +1,20 @@
+* noise_shares: integrated input noise of every device, 1 kHz to 40 MHz
+
+.include benches/frontend.spice
+
+vdd vdd 0 {vdd}
+vcm vcmpin 0 1.5
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+vvddl vddl 0 {vddl}
+vrange range 0 0
+xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend
+iph pdn pdp dc 0 ac 1
+
+.control
+set num_threads=1
+noise v(outp,outn) iph dec 40 1k 40meg 1
+setplot noise2
+print all > noise_shares.txt
+.endc
+.end
