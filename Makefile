@@ -1,6 +1,6 @@
 # inctia build
 
-CELLS := ota_core boost_n boost_p cmfb bias
+CELLS := ota_core boost_n boost_p cmfb bias range_switch level_shifter
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -9,9 +9,11 @@ CORNER ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout layout-rules pulse test unit signoff results opreport step-tolerance rsil-noise crossings plots clean
+LOGIC_RESULTS := build/logic/flow/results/ihp-sg13g2/range_ctrl/base
 
-all: netlists layout pulse
+.PHONY: all netlists layout layout-rules logic-netlist model records noise-shares pulse test unit signoff results opreport step-tolerance rsil-noise crossings plots clean
+
+all: netlists layout logic-netlist model pulse
 
 netlists: $(NETLISTS) build/op_saves.spice
 
@@ -50,6 +52,26 @@ build/layout/ota_amp.cif: build/layout/ota_amp.gds
 layout-rules: build/layout/ota_amp.cif
 	tclsh scripts/layout_rules.tcl build/layout/ota_amp.cif
 
+# range controller through the stock flow, and its netlist for ngspice
+logic-netlist: build/logic/range_ctrl.spice
+
+$(LOGIC_RESULTS)/6_final.v: rtl/range_ctrl.sv flow/config.mk flow/range_ctrl.sdc flow/tracks.tcl flow/fastroute.tcl scripts/range_flow.tcl
+	tclsh scripts/range_flow.tcl
+
+build/logic/range_ctrl.spice: $(LOGIC_RESULTS)/6_final.v scripts/verilog_spice.tcl
+	tclsh scripts/verilog_spice.tcl $< $@ vddl vss clk rst_n range_sel range data_valid
+
+# behavioural model for ngspice
+model: build/model/inctia.osdi
+
+build/model/inctia.osdi: model/inctia.va
+	@mkdir -p build/model
+	openvaf model/inctia.va -o $@
+
+# PRBS15 records on the model at the three corners, outside CI
+records: netlists layout build/model/inctia.osdi
+	tclsh scripts/records.tcl signoff/inctia.toml
+
 benches/pulse_source.spice benches/pulse_bits.txt: scripts/pulse_pattern.tcl
 	tclsh scripts/pulse_pattern.tcl
 
@@ -71,6 +93,10 @@ crossings: netlists
 	signoff run crossings/crossings.toml; status=$$?; \
 	    cat build/signoff/crossings/spec/table.md; exit $$status
 
+# noise share of every block at one corner, on the extracted ota_amp
+noise-shares: netlists layout
+	signoff sim signoff/inctia.toml noise_shares --corner $(CORNER)
+
 rsil-noise:
 	@mkdir -p build/rsil_noise
 	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/rsil_noise.sp build/rsil_noise
@@ -79,9 +105,11 @@ rsil-noise:
 unit:
 	tclsh tests/run_tests.tcl
 	tclsh tests/rules_tests.tcl
+	tclsh tests/logic_tests.tcl
+	tclsh tests/model_tests.tcl
 
 # every configuration, then the bench times, the README check and the open items
-signoff: netlists layout layout-rules
+signoff: netlists layout layout-rules logic-netlist
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

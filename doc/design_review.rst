@@ -23,7 +23,7 @@ Two runs give the figures of R9 to R12 and of the rows updated with them. ``sign
      - Cf of 0.2 pF with 1.25 pF at the input gives about 19 % overshoot at tt and 23 to 25 % at the fast corner.
      - serious
      - Cf of 0.33 pF (cap_cmim 14.7 x 14.7 um).
-     - ``signoff run``: step overshoot 2.5 % at tt and 5.1 % at fast_hot, bandwidth 58.3 MHz at tt. ``make crossings``: the highest overshoot of any crossing is 6.8 % at ss, -40 C, 3.0 V, bcs (87.9 MHz). Closed.
+     - ``signoff run`` with the second-range branch present and switched off: step overshoot 3.0 % at tt and 5.8 % at fast_hot, bandwidth 58.1 MHz at tt (2.5 %, 5.1 % and 58.3 MHz before the branch). ``make crossings``: the highest overshoot of any crossing is 6.8 % at ss, -40 C, 3.0 V, bcs (87.9 MHz). Closed.
    * - R3
      - A fixed vrefn or vrefp leaves the input pair or the loads near triode at the corners, costing 6 to 13 dB of gain.
      - moderate
@@ -53,7 +53,7 @@ Two runs give the figures of R9 to R12 and of the rows updated with them. ``sign
      - Rail-to-rail drivers and level shifters of the range switches put 3.6 V on gates rated for 3.3 V.
      - moderate
      - Switch drivers and level shifters keep every gate at 3.3 V or less.
-     - The switches and level shifters are not built. The gate_stress bench (see R10) reports the largest VGS, VGD and VDS of every device over a transient and will cover them. Open.
+     - The level shifter holds its PMOS cascode gates at vpc, three |Vtp| below vdd, and its NMOS cascode gates at vddl, and the switch driver is a stacked pair of cascoded devices, so the switch gate swings from vss to vdd while no device sees the whole supply. gate_stress_range, project rows stress_vgs_range, stress_vgd_range and stress_vds_range at fast_hot: 100 uA of steady photocurrent with range stepped to the second range and back with 1 ns edges gives 2.91, 2.889 and 3.176 V, the largest in existing ota_amp devices. The most on a new device is 3.12 V of VDS on a shifter cascode at the change back to the first range, and the switch sees 2.60 V of VGS (``signoff run``, schematic of the new cells). Closed.
    * - S1
      - The output must sink the photocurrent, so the transimpedance is 2 (Rf - 1/gm); with Rf near 10 kOhm the typical sheet gives about 15 kOhm at -40 C.
      - serious
@@ -63,7 +63,7 @@ Two runs give the figures of R9 to R12 and of the rows updated with them. ``sign
      - The range controller's data_valid has no clock rate, mask count or reset behaviour, so a fast clock or a reset can flag unsettled data as valid.
      - moderate
      - The rule is written into the controller's description (doc/range_controller.md): at most 100 MHz, a mask of 8 cycles, data_valid low in reset, and the full count after reset release and after every range change.
-     - The controller is not built; its rows and this case stand in signoff/pending. Not built yet.
+     - range_logic runs the controller's self-checking bench in Icarus at 100, 73 and 25 MHz with seeded random range requests (381 changes, 153 of them during a running mask) and its reset test: 0 failures and 0 unknown outputs. tia_function runs the flow's netlist on the kit's standard-cell transistors with the whole amplifier at every corner: data_valid rises 95.4 to 95.8 ns after reset release, falls 1.2 ns or more before the output leaves its level, and rises 43.5 ns or more after the output has settled to 0.1 % (``signoff run``). The planted fault short_settling_mask (a mask of 5 cycles) is caught by logic_bench. Closed.
    * - R9
      - A 100 uA overload pulse of 200 ns, then a 10 uA step 200 ns later, settles in 645 ns at tt and 1048 ns at ff, 3.0 V, 85 C, wcs, because the common-mode loop winds up while a sense follower is off and the fold sink of xpa cannot take the whole tail.
      - serious

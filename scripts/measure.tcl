@@ -46,17 +46,21 @@ proc measure::at {xs ys x0} {
     if {$x0 < [lindex $xs 0] || $x0 > [lindex $xs end]} {
         error "measure: $x0 lies outside the data, [lindex $xs 0] to [lindex $xs end]"
     }
-    for {set i 1} {$i < $count} {incr i} {
-        set x1 [lindex $xs $i]
-        if {$x1 >= $x0} {
-            set x [lindex $xs [expr {$i - 1}]]
-            set y [lindex $ys [expr {$i - 1}]]
-            set y1 [lindex $ys $i]
-            if {$x1 == $x} { return $y1 }
-            return [expr {$y + ($y1 - $y) * ($x0 - $x) / ($x1 - $x)}]
-        }
+
+    # find the first point at or above x0 by bisection
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] >= $x0} { set high $middle } else { set low $middle }
     }
-    return [lindex $ys end]
+    if {[lindex $xs $low] >= $x0} { return [lindex $ys $low] }
+    set x [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    if {$x1 == $x} { return $y1 }
+    return [expr {$y + ($y1 - $y) * ($x0 - $x) / ($x1 - $x)}]
 }
 
 # first frequency above fref where the magnitude falls 3 dB below its value at fref
@@ -223,4 +227,63 @@ proc measure::bit_levels {times values bits start period}  {
         if {$error > $worst} { set worst $error }
     }
     return [list $swing [expr {100.0 * $worst}]]
+}
+
+# times where a logic trace crosses half of its supply trace, rising or falling
+proc measure::edges {times values supply direction} {
+    if {$direction ni {rise fall}} { error "measure: edge direction '$direction' is neither rise nor fall" }
+    set found {}
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set a [expr {[lindex $values [expr {$i - 1}]] - [lindex $supply [expr {$i - 1}]] / 2.0}]
+        set b [expr {[lindex $values $i] - [lindex $supply $i] / 2.0}]
+        if {($direction eq "rise" && $a < 0 && $b >= 0) || ($direction eq "fall" && $a > 0 && $b <= 0)} {
+            set ta [lindex $times [expr {$i - 1}]]
+            set tb [lindex $times $i]
+            lappend found [expr {$ta + ($tb - $ta) * $a / ($a - $b)}]
+        }
+    }
+    return $found
+}
+
+# the points of a trace that cover t0 to t1, with one more point at each end
+proc measure::slice {times values t0 t1} {
+    set count [llength $times]
+    set first 0
+    while {$first < $count - 1 && [lindex $times [expr {$first + 1}]] <= $t0} { incr first }
+    set last [expr {$count - 1}]
+    while {$last > 0 && [lindex $times [expr {$last - 1}]] >= $t1} { incr last -1 }
+    if {$last - $first < 1} { error "measure: no data from $t0 to $t1" }
+    return [list [lrange $times $first $last] [lrange $values $first $last]]
+}
+
+# data_valid around one range change at tedge, with the next change at tend:
+# settling time of the output, how long before the output left its old level
+# data_valid fell, and how long after the output settled it rose again
+proc measure::valid_window {times output valid supply tedge tend share} {
+    lassign [measure::slice $times $output $tedge $tend] xs ys
+    lassign [measure::levels $xs $ys $tedge] initial final change
+    set band [expr {abs($change) * $share}]
+    set settled [expr {$tedge + [measure::settle $xs $ys $tedge $share]}]
+
+    # first departure from the old level
+    set leave ""
+    foreach t $xs v $ys {
+        if {abs($v - $initial) > $band} { set leave $t; break }
+    }
+    if {$leave eq ""} { error "measure: the output never leaves its level after $tedge" }
+
+    # data_valid must be low from before the departure until after the settling
+    set falls [measure::edges $times $valid $supply fall]
+    set rises [measure::edges $times $valid $supply rise]
+    set fall ""
+    foreach t $falls { if {$t <= $leave} { set fall $t } }
+    if {$fall eq ""} { error "measure: data_valid did not fall before the output moved at $leave" }
+    foreach t $rises {
+        if {$t > $fall && $t < $leave} { error "measure: data_valid rose again at $t before the output moved" }
+    }
+    set rise ""
+    foreach t $rises { if {$t > $leave && $t < $tend} { set rise $t; break } }
+    if {$rise eq ""} { error "measure: data_valid did not rise between the change at $tedge and $tend" }
+    return [list [expr {$settled - $tedge}] [expr {$leave - $fall}] [expr {$rise - $settled}]]
 }

@@ -2,7 +2,7 @@
 # Noise shares of the tia's blocks
 
 namespace eval shares {
-    variable groups {feedback input_pair loads cascodes tail dummies boosters booster_caps cmfb bias photodiode_bench vcm_bench}
+    variable groups {feedback range_branch level_shifter input_pair loads cascodes tail dummies boosters booster_caps cmfb bias photodiode_bench vcm_bench}
 }
 
 # read the integrated input noise of every device: dict path -> A rms
@@ -81,6 +81,10 @@ proc shares::group {devices ota} {
     dict for {device value} $devices {
         if {[regexp {^xfe\.xdut\.xfb_[pn]\.} $device]} {
             set name feedback
+        } elseif {[regexp {^xfe\.xdut\.xfb2_[pn]\.} $device]} {
+            set name range_branch
+        } elseif {[regexp {^xfe\.xdut\.xshift\.} $device]} {
+            set name level_shifter
         } elseif {[regexp {^xfe\.rpd_[pn]$} $device]} {
             set name photodiode_bench
         } elseif {$device eq "xfe.rvcm"} {

@@ -18,6 +18,9 @@ set groups {
     xfe.xdut.xamp.xpcas_n  booster
     xfe.xdut.xcmfb         cmfb
     xfe.xdut.xbias         bias
+    xfe.xdut.xfb2_p.xswitch range
+    xfe.xdut.xfb2_n.xswitch range
+    xfe.xdut.xshift        range
 }
 
 # every device as {label group vector-prefix}, from the netlists' hierarchy

@@ -31,6 +31,7 @@ set pulse_period 50e-9
 set ramp_end 1e-6
 set overload_end 301e-9
 set overload_step 500e-9
+set function_current 10e-6
 
 switch -- [lindex $argv 0] {
     tia_ac {
@@ -65,6 +66,19 @@ switch -- [lindex $argv 0] {
         figure zt_kohm [expr {$swing / 10e-6 / 1e3}]
         figure error_pct $error
     }
+    tia_step_range2 {
+        lassign [wave tia_step_range2.txt] times vd
+        figure overshoot_pct [measure::overshoot $times $vd $step_start]
+        figure settle_ns [expr {[measure::settle $times $vd $step_start 1e-3] * 1e9}]
+        lassign [measure::levels $times $vd $step_start] initial final change
+        figure zt_kohm [expr {$change / 40e-6 / 1e3}]
+    }
+    tia_pulse_range2 {
+        lassign [wave tia_pulse_range2.txt] times vd
+        lassign [measure::bit_levels $times $vd [pattern] $pulse_start $pulse_period] swing error
+        figure zt_kohm [expr {$swing / 40e-6 / 1e3}]
+        figure error_pct $error
+    }
     tia_startup {
         lassign [wave tia_startup.txt] times cm
         figure cm_settle_us [expr {[measure::stays_within $times $cm $ramp_end 1.5 0.05] * 1e6}]
@@ -91,6 +105,44 @@ switch -- [lindex $argv 0] {
     cm_step {
         lassign [wave cm_step.txt] times cm
         figure overshoot_pct [measure::overshoot $times $cm $step_start]
+    }
+    tia_function {
+        set rows [measure::table [data tia_function.txt] 10]
+        lassign [measure::columns $rows 0 1] times vd
+        lassign [measure::columns $rows 2 3] times range
+        lassign [measure::columns $rows 4 5] times valid
+        lassign [measure::columns $rows 6 7] times supply
+        lassign [measure::columns $rows 8 9] times reset
+
+        # one change to each range
+        set up [measure::edges $times $range $supply rise]
+        set down [measure::edges $times $range $supply fall]
+        if {[llength $up] != 1 || [llength $down] != 1 || [lindex $down 0] < [lindex $up 0]} {
+            error "post: the range register changed at {$up} up and {$down} down, not once each in turn"
+        }
+        set up [lindex $up 0]
+        set down [lindex $down 0]
+
+        # levels in each range before the next change
+        figure zt_range1_kohm [expr {[measure::mean $times $vd [expr {$up - 100e-9}] $up] / $function_current / 1e3}]
+        figure zt_range2_kohm [expr {[measure::mean $times $vd [expr {$down - 100e-9}] $down] / $function_current / 1e3}]
+
+        # data_valid against the output at each change
+        foreach {name tedge tend} [list up $up $down down $down [lindex $times end]] {
+            lassign [measure::valid_window $times $vd $valid $supply $tedge $tend 1e-3] settle lead margin
+            figure ${name}_settle_ns [expr {$settle * 1e9}]
+            figure ${name}_lead_ns [expr {$lead * 1e9}]
+            figure ${name}_margin_ns [expr {$margin * 1e9}]
+        }
+
+        # data_valid low through reset and the mask after it
+        set release [lindex [measure::edges $times $reset $supply rise] 0]
+        set first [lindex [measure::edges $times $valid $supply rise] 0]
+        if {$release eq "" || $first eq ""} { error "post: no reset release or no data_valid rise" }
+        foreach v $valid s $supply t $times {
+            if {$t < $release && $v > $s / 2} { error "post: data_valid is high at $t during reset" }
+        }
+        figure reset_mask_ns [expr {($first - $release) * 1e9}]
     }
     default {
         puts stderr "usage: post.tcl BENCH"

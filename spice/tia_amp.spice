@@ -11,6 +11,15 @@ xrf4 rf3 in vss rsil w=0.7u l=266.95u b=0
 xcf out in cap_cmim w=14.7u l=14.7u m=1
 .ends
 
+* second-range branch from an output to an input: about 3.8 kOhm of rsil in two strips,
+* 0.74 pF of cap_cmim, and the switch at the summing-node end, where it sits at vcm
+.subckt feedback_range out in gate vss
+xr1 out r1 vss rsil w=0.7u l=193.2u b=0
+xr2 r1 branch vss rsil w=0.7u l=193.2u b=0
+xc out branch cap_cmim w=22u l=22u m=1
+xswitch branch gate vss in range_switch
+.ends
+
 .subckt tia_amp vdd vss inp inn outp outn vcm ibias vddl range
 xamp vdd vss inp inn outp outn ibias vbp vbnc vbpc vcmfb vrefn vrefn vrefp vrefp ota_amp
 xcmfb vdd vss outp outn vcm vcmfb ibias vbp vbnc vbpc cmfb
@@ -19,6 +28,11 @@ xbias vdd vss ibias vcm vbnc vbp vbpc vrefn vrefp bias
 * feedback, outn to inp and outp to inn
 xfb_p outn inp vss feedback
 xfb_n outp inn vss feedback
+
+* second range, outn to inp and outp to inn
+xfb2_p outn inp range_gate vss feedback_range
+xfb2_n outp inn range_gate vss feedback_range
+xshift vdd vss vddl range range_gate level_shifter
 
 * wire loads, input summing nodes
 xcw_inp inp vss cparasitic c=20f

@@ -454,4 +454,48 @@ case noise_shares_missing_file_fails {
     fails { shares::devices [file join $::here cases no_such_file.txt] }
 }
 
+# range change: output from 0.2 V to 0.05 V at 100 ns with a 5 ns time constant
+proc range_change {fall rise} {
+    set times {}
+    set output {}
+    set valid {}
+    set supply {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        lappend times $t
+        lappend supply 1.2
+        lappend output [expr {$t < 100e-9 ? 0.2 : 0.05 + 0.15 * exp(-($t - 100e-9) / 5e-9)}]
+        lappend valid [expr {($t < $fall || $t > $rise) ? 1.2 : 0.0}]
+    }
+    return [list $times $output $valid $supply]
+}
+case edges_rise_and_fall {
+    lassign [range_change 95.05e-9 200.05e-9] times output valid supply
+    set falls [measure::edges $times $valid $supply fall]
+    set rises [measure::edges $times $valid $supply rise]
+    expr {[llength $falls] == 1 && [llength $rises] == 1 && abs([lindex $falls 0] - 95.1e-9) < 0.06e-9
+        && abs([lindex $rises 0] - 200.1e-9) < 0.06e-9}
+}
+case valid_window_known_margins {
+    lassign [range_change 95.05e-9 200.05e-9] times output valid supply
+    lassign [measure::valid_window $times $output $valid $supply 100e-9 400e-9 1e-3] settle before after
+    expr {[near $settle 34.54e-9 0.2e-9] == 1 && [near $before 5.0e-9 0.2e-9] == 1 && [near $after 65.5e-9 0.3e-9] == 1}
+}
+case valid_window_early_rise_is_negative {
+    lassign [range_change 95.05e-9 120.05e-9] times output valid supply
+    lassign [measure::valid_window $times $output $valid $supply 100e-9 400e-9 1e-3] settle before after
+    near $after -14.45e-9 0.3e-9
+}
+case valid_window_late_fall_fails {
+    lassign [range_change 110.05e-9 200.05e-9] times output valid supply
+    fails { measure::valid_window $times $output $valid $supply 100e-9 400e-9 1e-3 }
+}
+case valid_window_no_rise_fails {
+    lassign [range_change 95.05e-9 500e-9] times output valid supply
+    fails { measure::valid_window $times $output $valid $supply 100e-9 400e-9 1e-3 }
+}
+case edges_bad_direction_fails {
+    fails { measure::edges {0 1} {0 1} {1 1} up }
+}
+
 finish tests

@@ -1,0 +1,2 @@
+# configuration with its own name
+name = "dev_records"

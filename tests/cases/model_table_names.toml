@@ -1,0 +1,4 @@
+include = "signoff/inctia.limits.toml"
+
+[[cell]]
+name = "ota_amp"

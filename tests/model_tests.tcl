@@ -1,0 +1,299 @@
+#!/usr/bin/env tclsh
+# Tests of the behavioural model's fits, its bench and its records
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts records.tcl]
+
+source [file join $here harness.tcl]
+
+set cases [file join $here cases]
+set scratch [file join [pwd] build tests model]
+file mkdir $scratch
+set pi [expr {acos(-1)}]
+
+proc log_grid {start stop per_decade} {
+    set points {}
+    set count [expr {int(round(log10($stop / $start) * $per_decade))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend points [expr {$start * pow(10, double($i) / $per_decade)}]
+    }
+    return $points
+}
+
+proc write_case {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# an OTA of transconductance gm with one pole, output conductance go and
+# capacitance cout, into a load capacitance; returns vd, vo and id per frequency
+proc ota_run {freqs gm pole go cout cload} {
+    set vds {}
+    set vos {}
+    set ids {}
+    foreach f $freqs {
+        set w [expr {2 * $::pi * $f}]
+        set g [model::cdiv [list $gm 0.0] [list 1.0 [expr {$f / $pole}]]]
+        set yo [list $go [expr {$w * $cout}]]
+        set yload [list 0.0 [expr {$w * $cload}]]
+        set vd {1e-3 2e-4}
+        set vo [model::cdiv [model::cmul $g $vd] [model::cadd $yo $yload]]
+        lappend vds $vd
+        lappend vos $vo
+        lappend ids [model::cmul $yload $vo]
+    }
+    return [list $vds $vos $ids]
+}
+
+puts "model tests"
+
+# OTA: G and Yo from two loads
+set freqs [log_grid 10 1e9 20]
+lassign [ota_run $freqs 3.3e-3 1.7e9 3e-9 65e-15 1e-12] vd_a vo_a id_a
+lassign [ota_run $freqs 3.3e-3 1.7e9 3e-9 65e-15 2e-12] vd_b vo_b id_b
+lassign [model::solve_ota $vd_a $vo_a $id_a $vd_b $vo_b $id_b] gs yos
+case ota_gm_known {
+    near [expr {[model::cabs [model::cat $freqs $gs 100e3]] * 1e3}] 3.3 0.003
+}
+case ota_cout_known {
+    near [expr {[model::capacitance $freqs $yos 10e6] * 1e15}] 65.0 0.1
+}
+case ota_go_known {
+    near [expr {[lindex [model::cat $freqs $yos 1e3] 0] * 1e9}] 3.0 0.01
+}
+case ota_loads_either_order {
+    lassign [model::solve_ota $vd_b $vo_b $id_b $vd_a $vo_a $id_a] swapped_gs swapped_yos
+    near [expr {[model::capacitance $freqs $swapped_yos 10e6] * 1e15}] 65.0 0.1
+}
+case ota_phase_sign {
+    # G lags: -atan(1 / 1.7) = -30.47 degrees at 1 GHz, not +30.47
+    near [expr {[model::carg [model::cat $freqs $gs 1e9]] * 180 / $pi}] -30.47 0.1
+}
+case ota_equal_loads_fail {
+    fails { model::solve_ota $vd_a $vo_a $id_a $vd_a $vo_a $id_a }
+}
+
+# second pole from the phase of G
+case pole_known {
+    near [expr {[model::fit_pole $freqs $gs 30e6 300e6] / 1e6}] 1700.0 5.0
+}
+case pole_lower_known {
+    lassign [ota_run $freqs 3.3e-3 0.8e9 3e-9 65e-15 1e-12] vd vo id
+    lassign [ota_run $freqs 3.3e-3 0.8e9 3e-9 65e-15 2e-12] vd2 vo2 id2
+    lassign [model::solve_ota $vd $vo $id $vd2 $vo2 $id2] slow_gs
+    near [expr {[model::fit_pole $freqs $slow_gs 30e6 300e6] / 1e6}] 800.0 3.0
+}
+case pole_leading_phase_fails {
+    set leads [lmap g $gs {list [lindex $g 0] [expr {-[lindex $g 1]}]}]
+    fails { model::fit_pole $freqs $leads 30e6 300e6 }
+}
+case pole_band_outside_data_fails {
+    fails { model::fit_pole $freqs $gs 2e9 5e9 }
+}
+
+# admittances
+case capacitance_and_resistance {
+    set grid {1e5 1e6 1e7}
+    set ys [lmap f $grid {list 1e-4 [expr {2 * $pi * $f * 0.3e-12}]}]
+    expr {[near [expr {[model::capacitance $grid $ys 1e6] * 1e15}] 300.0 1e-6] eq "1"
+        && [near [model::resistance $grid $ys 1e6] 1e4 1e-6] eq "1"}
+}
+case resistance_negative_fails {
+    fails { model::resistance {1e5 1e6} {{-1e-15 0} {-1e-15 0}} 1e5 }
+}
+
+# noise: en^2 = white^2 (1 + corner / f) with 4 nV/rtHz and a 1 MHz corner
+set grid [log_grid 100 1e8 10]
+set density [lmap f $grid {expr {4e-9 * sqrt(1 + 1e6 / $f)}}]
+case noise_fit_known {
+    lassign [model::fit_noise $grid $density 1e3 10e6] white corner
+    expr {[near [expr {$white * 1e9}] 4.0 0.001] eq "1" && [near [expr {$corner / 1e6}] 1.0 0.001] eq "1"}
+}
+case noise_fit_flat_fails {
+    fails { model::fit_noise $grid [lmap f $grid {expr {4e-9}}] 1e3 10e6 }
+}
+case noise_fit_rising_fails {
+    fails { model::fit_noise $grid [lmap f $grid {expr {4e-9 * (1 + $f / 1e6)}}] 1e3 10e6 }
+}
+
+# second-range switch state, the stronger conductance in either order
+case switch_on_high {
+    expr {[model::conducting 2.6e-4 1e-15] eq "high"}
+}
+case switch_on_low {
+    expr {[model::conducting -5e-15 2.6e-4] eq "low"}
+}
+case switch_not_switching_fails {
+    fails { model::conducting 2.6e-4 1e-5 }
+}
+
+# bandwidth and error figures
+case error_pct_above {
+    near [model::error_pct 12.0 11.0] 9.0909 0.001
+}
+case error_pct_below {
+    near [model::error_pct 10.0 11.0] 9.0909 0.001
+}
+case error_pct_no_reference_fails {
+    fails { model::error_pct 10.0 0.0 }
+}
+case response_known {
+    set grid [log_grid 1e5 1e9 40]
+    set text ""
+    foreach f $grid { append text [format " %.10e %.10e\n" $f [expr {2e4 / sqrt(1 + pow($f / 58e6, 2))}]] }
+    write_case [file join $scratch single_pole.txt] $text
+    lassign [model::response [file join $scratch single_pole.txt]] f3db zt
+    expr {[near [expr {$f3db / 1e6}] 58.0 0.5] eq "1" && [near [expr {$zt / 1e3}] 20.0 0.01] eq "1"}
+}
+case response_garbled_fails {
+    fails { model::response [file join $cases wrdata_garbled.txt] }
+}
+case complex_unequal_columns_fail {
+    fails { model::complex_table [file join $cases model_complex_unequal.txt] 2 }
+}
+
+# printed figures
+case figures_read {
+    set handle [open [file join $cases model_command.log]]
+    set figures [model::figures [read $handle]]
+    close $handle
+    expr {[model::figure $figures gm_ms] == 3.2 && [model::figure $figures f3db_mhz] == 58 && [dict size $figures] == 11}
+}
+case figures_garbled_fail {
+    set handle [open [file join $cases model_command_garbled.log]]
+    set text [read $handle]
+    close $handle
+    fails { model::figures $text }
+}
+case figures_nan_fail {
+    set handle [open [file join $cases model_command_nan.log]]
+    set text [read $handle]
+    close $handle
+    fails { model::figures $text }
+}
+case figure_missing_fails {
+    fails { model::figure {a0_db 120} gm_ms }
+}
+case params_scaled {
+    set handle [open [file join $cases model_command.log]]
+    set figures [model::figures [read $handle]]
+    close $handle
+    set lines [model::params $figures 1]
+    expr {[regexp {model_a0=1e\+06\M} $lines] && [regexp {model_gm=0\.0032\M} $lines]
+        && [regexp {model_cin=2\.3e-13\M} $lines] && [regexp {model_range=1\M} $lines]}
+}
+case params_range2_missing_fails {
+    set handle [open [file join $cases model_command.log]]
+    set figures [model::figures [read $handle]]
+    close $handle
+    fails { model::params $figures 2 }
+}
+
+# deck text
+case flatten_once_and_drops_netlist_cells {
+    set text [model::flatten tests/cases/model_flatten_top.spice {dropped} seen]
+    expr {[regexp -all {\.subckt kept} $text] == 1 && ![regexp {dropped|tc1} $text] && ![regexp -line {^\.end$} $text]}
+}
+case flatten_missing_include_fails {
+    fails { model::flatten tests/cases/model_flatten_missing.spice {} seen_missing }
+}
+case second_range_present {
+    model::second_range [file join $cases model_range_present.spice]
+}
+case second_range_absent {
+    expr {![model::second_range [file join $cases model_range_absent.spice]]}
+}
+case second_range_undefined_fails {
+    fails { model::second_range [file join $cases model_range_undefined.spice] }
+}
+
+# the model itself: an OTA near ideal, Rf = 10 kOhm and Cf = 1 pF give 2 Rf = 20 kOhm
+# with a pole at 1 / (2 pi Rf Cf) = 15.915 MHz, so 19.961 kOhm at 1 MHz and -3 dB from
+# there at 15.978 MHz; each Rf adds 4kT/Rf of current noise
+set ideal {
+    a0_db 180 gm_ms 1e6 fp2_mhz 1e9 cin_ff 0 cout_ff 0 rf_kohm 10 cf_ff 1000
+    en_white_nv 0 f_corner_khz 0 in_rms_na 0
+    range2_cin_ff 0 range2_cout_ff 0 range2_cf_ff 1000 range2_rf2_kohm 10 range2_cf2_ff 1000
+}
+proc model_run {range name source control} {
+    set osdi [file join $::scratch inctia.osdi]
+    if {![file exists $osdi]} {
+        exec openvaf [file join $::here .. model inctia.va] -o $osdi 2>@1
+    }
+    set deck [model::deck "model test $name" $osdi [model::params $::ideal $range] $source $control]
+    write_case [file join $::scratch $name.sp] $deck
+    model::ngspice $::scratch $name.sp
+}
+case model_ideal_range1 {
+    model_run 1 ideal_1 "iph pdn pdp dc 0 ac 1" "ac dec 40 100k 1g\nlet zt = mag(v(outp) - v(outn))\nwrdata ideal_1.txt zt"
+    lassign [model::response [file join $scratch ideal_1.txt]] f3db zt
+    expr {[near [expr {$zt / 1e3}] 19.961 0.002] eq "1" && [near [expr {$f3db / 1e6}] 15.978 0.01] eq "1"}
+}
+case model_ideal_range2 {
+    model_run 2 ideal_2 "iph pdn pdp dc 0 ac 1" "ac dec 40 100k 1g\nlet zt = mag(v(outp) - v(outn))\nwrdata ideal_2.txt zt"
+    lassign [model::response [file join $scratch ideal_2.txt]] f3db zt
+    expr {[near [expr {$zt / 1e3}] 9.980 0.002] eq "1" && [near [expr {$f3db / 1e6}] 15.978 0.01] eq "1"}
+}
+case model_output_sign {
+    # 1 uA into pdp must raise outp above outn by 20 mV
+    model_run 1 ideal_dc "iph pdn pdp dc 1u" "op\nlet vd = v(outp) - v(outn)\nprint vd > ideal_dc.txt"
+    set handle [open [file join $scratch ideal_dc.txt]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {vd\s*=\s*(\S+)} $text -> vd]} { return "no vd in: $text" }
+    near [expr {$vd * 1e3}] 20.0 0.01
+}
+case model_resistor_noise {
+    # two resistors of 4kT/R referred to the balanced input: sqrt(2kT/R) = 0.9104 pA/rtHz at 27 C
+    model_run 1 ideal_noise "iph pdn pdp dc 0 ac 1" "noise v(outp, outn) iph dec 10 1k 10k\nsetplot noise1\nwrdata ideal_noise.txt inoise_spectrum"
+    lassign [measure::columns [measure::table [file join $scratch ideal_noise.txt] 2] 0 1] grid density
+    near [expr {[measure::at $grid $density 1e3] * 1e12}] 0.9104 0.005
+}
+
+# records: pattern, source and eye
+set bits [records::prbs15 32767]
+case prbs15_first_bits {
+    expr {[join [lrange $bits 0 15] ""] eq "0000000000000010"}
+}
+case prbs15_balance {
+    expr {[tcl::mathop::+ {*}$bits] == 16384}
+}
+case prbs15_period {
+    set twice [records::prbs15 [expr {32767 + 40}]]
+    expr {[lrange $twice 32767 end] eq [lrange $bits 0 39]}
+}
+case source_known {
+    set lines [split [records::source {0 1 1 0} 10e-6] \n]
+    expr {[lindex $lines 1] eq "+ 0 -5e-06 2e-07 -5e-06" && [lindex $lines 2] eq "+ 2.5e-07 -5e-06 2.51e-07 5e-06"
+        && [lindex $lines 3] eq "+ 3.5e-07 5e-06 3.51e-07 -5e-06" && [lindex $lines end] eq "+ 4e-07 -5e-06 )"}
+}
+case eye_worst_high_first {
+    near [records::eye {1 0 1 0 1 0} {0.098 -0.1 0.1 -0.1 0.1 -0.097}] [expr {100 * 0.195 / (0.29800 / 3 + 0.297 / 3)}] 0.01
+}
+case eye_worst_high_last {
+    near [records::eye {1 0 1 0 1 0} {0.1 -0.097 0.1 -0.1 0.098 -0.1}] [expr {100 * 0.195 / (0.29800 / 3 + 0.297 / 3)}] 0.01
+}
+case eye_inverted_output {
+    near [records::eye {1 0 1 0 1 0} {-0.098 0.1 -0.1 0.1 -0.1 0.097}] [expr {100 * 0.195 / (0.29800 / 3 + 0.297 / 3)}] 0.01
+}
+case eye_closed_is_negative {
+    expr {[records::eye {1 0 1 0} {0.1 0.12 0.1 -0.1}] < 0}
+}
+case eye_count_mismatch_fails {
+    fails { records::eye {1 0 1} {0.1 -0.1} }
+}
+case eye_one_value_fails {
+    fails { records::eye {1 1} {0.1 0.1} }
+}
+case config_name_from_key {
+    expr {[records::config_name [file join $cases model_named.toml]] eq "dev_records"}
+}
+case config_name_ignores_table_names {
+    expr {[records::config_name [file join $cases model_table_names.toml]] eq "model_table_names"}
+}
+case config_name_from_file {
+    expr {[records::config_name [file join $cases model_flatten_top.spice]] eq "model_flatten_top"}
+}
+
+finish "model tests"

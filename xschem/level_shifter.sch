@@ -1,0 +1,200 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {level_shifter: range from vddl to the switch gates} 120 -1040 0 0 0.6 0.6 {}
+N 120 -880 760 -880 {lab=vdd}
+N 760 -880 1540 -880 {lab=vdd}
+N 1540 -880 1600 -880 {lab=vdd}
+N 1600 -880 2000 -880 {lab=vdd}
+N 2000 -880 2060 -880 {lab=vdd}
+N 2060 -880 2400 -880 {lab=vdd}
+N 2400 -880 2460 -880 {lab=vdd}
+N 2460 -880 2800 -880 {lab=vdd}
+N 120 40 560 40 {lab=vss}
+N 560 40 760 40 {lab=vss}
+N 760 40 1600 40 {lab=vss}
+N 1600 40 1660 40 {lab=vss}
+N 1660 40 1940 40 {lab=vss}
+N 1940 40 2000 40 {lab=vss}
+N 2000 40 2400 40 {lab=vss}
+N 2400 40 2460 40 {lab=vss}
+N 2460 40 2700 40 {lab=vss}
+N 2700 40 2800 40 {lab=vss}
+N 1600 -880 1600 -750 {lab=vdd}
+N 1600 -720 1540 -720 {lab=vdd}
+N 1540 -720 1540 -880 {lab=vdd}
+N 1600 -690 1600 -650 {lab=pa}
+N 1600 -650 1600 -590 {lab=pa}
+N 1600 -560 1660 -560 {lab=vdd}
+N 1600 -530 1600 -430 {lab=xa}
+N 1600 -370 1600 -270 {lab=na}
+N 1600 -400 1660 -400 {lab=vss}
+N 1660 -400 1660 -240 {lab=vss}
+N 1660 -240 1660 40 {lab=vss}
+N 1600 -240 1660 -240 {lab=vss}
+N 1600 -210 1600 40 {lab=vss}
+N 2000 -880 2000 -750 {lab=vdd}
+N 2000 -720 2060 -720 {lab=vdd}
+N 2060 -720 2060 -880 {lab=vdd}
+N 2000 -690 2000 -660 {lab=pb}
+N 2000 -660 2000 -630 {lab=pb}
+N 2000 -630 2000 -590 {lab=pb}
+N 2000 -560 1940 -560 {lab=vdd}
+N 2000 -530 2000 -430 {lab=xb}
+N 2000 -370 2000 -270 {lab=nb}
+N 2000 -400 1940 -400 {lab=vss}
+N 1940 -400 1940 -240 {lab=vss}
+N 1940 -240 1940 40 {lab=vss}
+N 2000 -240 1940 -240 {lab=vss}
+N 2000 -210 2000 40 {lab=vss}
+N 1640 -720 1720 -720 {lab=pb}
+N 1720 -720 1720 -630 {lab=pb}
+N 1720 -630 2000 -630 {lab=pb}
+N 1960 -720 1880 -720 {lab=pa}
+N 1880 -720 1880 -650 {lab=pa}
+N 1880 -650 1600 -650 {lab=pa}
+N 760 -530 1500 -530 {lab=vpc}
+N 1500 -530 1500 -560 {lab=vpc}
+N 1500 -560 1560 -560 {lab=vpc}
+N 840 -400 1560 -400 {lab=vddl}
+N 2040 -560 2100 -560 {lab=vpc}
+N 2040 -400 2100 -400 {lab=vddl}
+N 120 -120 280 -120 {lab=range}
+N 280 -120 360 -120 {lab=range}
+N 280 -120 280 -40 {lab=range}
+N 280 -40 2140 -40 {lab=range}
+N 2140 -40 2140 -240 {lab=range}
+N 2140 -240 2040 -240 {lab=range}
+N 440 -120 600 -120 {lab=rangeb}
+N 600 -120 2300 -120 {lab=rangeb}
+N 600 -120 600 -240 {lab=rangeb}
+N 600 -240 1560 -240 {lab=rangeb}
+N 2300 -120 2300 -240 {lab=rangeb}
+N 2300 -240 2360 -240 {lab=rangeb}
+N 2000 -660 2240 -660 {lab=pb}
+N 2240 -660 2240 -720 {lab=pb}
+N 2240 -720 2360 -720 {lab=pb}
+N 2400 -880 2400 -750 {lab=vdd}
+N 2400 -720 2460 -720 {lab=vdd}
+N 2460 -720 2460 -880 {lab=vdd}
+N 2400 -690 2400 -590 {lab=pull}
+N 2400 -560 2460 -560 {lab=vdd}
+N 2320 -560 2360 -560 {lab=vpc}
+N 2400 -530 2400 -480 {lab=gate}
+N 2400 -480 2400 -430 {lab=gate}
+N 2400 -480 2700 -480 {lab=gate}
+N 2700 -480 2800 -480 {lab=gate}
+N 2700 -480 2700 -450 {lab=gate}
+N 2700 -390 2700 40 {lab=vss}
+N 2320 -400 2360 -400 {lab=vddl}
+N 2400 -370 2400 -270 {lab=push}
+N 2400 -400 2460 -400 {lab=vss}
+N 2460 -400 2460 -240 {lab=vss}
+N 2460 -240 2460 40 {lab=vss}
+N 2400 -240 2460 -240 {lab=vss}
+N 2400 -210 2400 40 {lab=vss}
+N 760 -880 760 -840 {lab=vdd}
+N 760 -840 760 -830 {lab=vdd}
+N 760 -800 800 -800 {lab=vdd}
+N 800 -800 800 -840 {lab=vdd}
+N 800 -840 760 -840 {lab=vdd}
+N 720 -800 700 -800 {lab=bias1}
+N 700 -800 700 -760 {lab=bias1}
+N 700 -760 760 -760 {lab=bias1}
+N 760 -770 760 -760 {lab=bias1}
+N 760 -760 760 -740 {lab=bias1}
+N 760 -740 760 -730 {lab=bias1}
+N 760 -700 800 -700 {lab=bias1}
+N 800 -700 800 -740 {lab=bias1}
+N 800 -740 760 -740 {lab=bias1}
+N 720 -700 700 -700 {lab=bias2}
+N 700 -700 700 -660 {lab=bias2}
+N 700 -660 760 -660 {lab=bias2}
+N 760 -670 760 -660 {lab=bias2}
+N 760 -660 760 -640 {lab=bias2}
+N 760 -640 760 -630 {lab=bias2}
+N 760 -600 800 -600 {lab=bias2}
+N 800 -600 800 -640 {lab=bias2}
+N 800 -640 760 -640 {lab=bias2}
+N 720 -600 700 -600 {lab=vpc}
+N 700 -600 700 -560 {lab=vpc}
+N 700 -560 760 -560 {lab=vpc}
+N 760 -570 760 -560 {lab=vpc}
+N 760 -560 760 -530 {lab=vpc}
+N 760 -530 760 -470 {lab=vpc}
+N 560 -530 760 -530 {lab=vpc}
+N 560 -530 560 -470 {lab=vpc}
+N 560 -410 560 40 {lab=vss}
+N 680 -440 720 -440 {lab=vddl}
+N 760 -410 760 -380 {lab=vss}
+N 760 -440 800 -440 {lab=vss}
+N 800 -440 800 -380 {lab=vss}
+N 800 -380 760 -380 {lab=vss}
+N 760 -380 760 40 {lab=vss}
+C {iopin.sym} 120 -880 0 1 {name=p_vdd lab=vdd}
+C {iopin.sym} 120 40 0 1 {name=p_vss lab=vss}
+C {iopin.sym} 840 -400 0 1 {name=p_vddl lab=vddl}
+C {iopin.sym} 120 -120 0 1 {name=p_range lab=range}
+C {iopin.sym} 2800 -480 0 0 {name=p_gate lab=gate}
+C {lab_pin.sym} 2100 -560 0 1 {name=l_vpc_cpb lab=vpc}
+C {lab_pin.sym} 1660 -560 0 1 {name=l_vdd_cpa lab=vdd}
+C {lab_pin.sym} 1940 -560 0 0 {name=l_vdd_cpb lab=vdd}
+C {lab_pin.sym} 2460 -560 0 1 {name=l_vdd_cup lab=vdd}
+C {lab_pin.sym} 2100 -400 0 1 {name=l_vddl_cnb lab=vddl}
+C {lab_pin.sym} 2320 -560 0 0 {name=l_vpc_cup lab=vpc}
+C {lab_pin.sym} 2320 -400 0 0 {name=l_vddl_cdown lab=vddl}
+C {lab_wire.sym} 1600 -670 3 0 {name=l_pa lab=pa}
+C {lab_wire.sym} 2000 -675 3 0 {name=l_pb lab=pb}
+C {lab_wire.sym} 1600 -500 3 0 {name=l_xa lab=xa}
+C {lab_wire.sym} 1600 -340 3 0 {name=l_na lab=na}
+C {lab_wire.sym} 2000 -500 3 0 {name=l_xb lab=xb}
+C {lab_wire.sym} 2000 -340 3 0 {name=l_nb lab=nb}
+C {lab_wire.sym} 2400 -660 3 0 {name=l_pull lab=pull}
+C {lab_wire.sym} 2400 -340 3 0 {name=l_push lab=push}
+C {lab_wire.sym} 520 -120 0 0 {name=l_rangeb lab=rangeb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 -120 0 0 {name=xinv VDD=vddl VSS=vss prefix=sg13g2_}
+T {standard cell on vddl} 340 -190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -720 0 1 {name=loada model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {loses to the input side, strong enough to flip in 10 ns} 1500 -775 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 -720 0 0 {name=loadb model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {loses to the input side, strong enough to flip in 10 ns} 2100 -775 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -560 0 0 {name=cpa model=sg13_hv_pmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {gate at vpc, pa stops near vpc + |Vtp|, wide to beat the load} 1500 -620 0 1 0.25 0.25 {}
+T {bulk at vdd, so leakage lifts pa} 1500 -595 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 -560 0 1 {name=cpb model=sg13_hv_pmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {gate at vpc, pb stops near vpc + |Vtp|, wide to beat the load} 2160 -620 0 0 0.25 0.25 {}
+T {bulk at vdd, so leakage lifts pb} 2160 -595 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 -400 0 0 {name=cna model=sg13_hv_nmos spiceprefix=X w=16u l=0.6u ng=4 m=1 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {gate at vddl, twice the input device} 1460 -455 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -400 0 1 {name=cnb model=sg13_hv_nmos spiceprefix=X w=16u l=0.6u ng=4 m=1 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {gate at vddl, twice the input device} 2160 -455 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 -240 0 0 {name=ina model=sg13_hv_nmos spiceprefix=X w=8u l=0.6u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {wide, only vddl of gate drive} 1460 -295 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -240 0 1 {name=inb model=sg13_hv_nmos spiceprefix=X w=8u l=0.6u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {wide, only vddl of gate drive} 2180 -295 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -720 0 0 {name=up model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {weaker than cup, pull stays under 2.7 V} 2500 -775 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -560 0 0 {name=cup model=sg13_hv_pmos spiceprefix=X w=20u l=0.5u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {gate at vpc, VGS under 3 V} 2500 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -400 0 0 {name=cdown model=sg13_hv_nmos spiceprefix=X w=16u l=0.6u ng=4 m=1 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {gate at vddl, wide so push stays up} 2500 -435 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -240 0 0 {name=down model=sg13_hv_nmos spiceprefix=X w=2u l=0.6u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {narrow, limits the fight with up} 2500 -275 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 -420 0 0 {name=cw_gate model=cparasitic spiceprefix=X C=20f}
+T {wire load, to both switches} 2715 -375 0 0 0.25 0.25 {}
+C {lab_pin.sym} 680 -440 0 0 {name=l_vddl_sink lab=vddl}
+C {lab_wire.sym} 760 -500 3 0 {name=l_vpc lab=vpc}
+C {lab_wire.sym} 760 -750 3 0 {name=l_bias1 lab=bias1}
+C {lab_wire.sym} 760 -650 3 0 {name=l_bias2 lab=bias2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 -800 0 0 {name=diode1 model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 -700 0 0 {name=diode2 model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 -600 0 0 {name=diode3 model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {three |Vtp| below vdd, 0.3 V or more at 3.6 V} 830 -815 0 0 0.25 0.25 {}
+T {bulk on source} 830 -715 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 -440 0 0 {name=sink model=sg13_hv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {long, about 1 uA from vdd} 830 -475 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 560 -440 0 0 {name=cpc model=cap_cmim spiceprefix=X w=18u l=18u m=1}
+T {holds vpc against gate kicks} 540 -390 0 1 0.25 0.25 {}

@@ -4,6 +4,8 @@ inctia is a fully differential photocurrent transimpedance amplifier for the tap
 
 The amplifier is a telescopic cascode OTA whose four cascodes are gain boosted. All of the main branch current flows through the input pair, so the noise per milliampere is lower than that of a folded-cascode front end. Each NMOS cascode is held by a folded-cascode booster with a PMOS input, and each PMOS cascode by one with an NMOS input. A common-mode loop with source-follower sensing holds the inputs and outputs at the voltage of the vcm pin.
 
+A second range of about 5 kOhm switches a branch of rsil and cap_cmim in parallel with each feedback network through an sg13_hv switch, driven by a cascoded level shifter. A range controller in SystemVerilog on a 1.2 V supply synchronises range_sel to clk, switches the range and holds data_valid low while the output settles. A Verilog-A model for OpenVAF takes its parameters from block simulations and runs the long photocurrent records. doc/datasheet.md is the user's document.
+
 ## Block diagram
 
 ```
@@ -28,8 +30,13 @@ A current that flows into inp and out of inn leaves through the feedback resisto
 | boost_p | xschem leaf | xschem/boost_p.sch |
 | cmfb | xschem leaf | xschem/cmfb.sch |
 | bias | xschem leaf | xschem/bias.sch |
+| range_switch | xschem leaf | xschem/range_switch.sch |
+| level_shifter | xschem leaf | xschem/level_shifter.sch |
 | ota_amp | SPICE, and the drawn layout | spice/ota_amp.spice, layout/ota_amp.tcl |
+| tia_amp | SPICE | spice/tia_amp.spice |
+| range_ctrl | SystemVerilog, through the stock OpenROAD flow | rtl/range_ctrl.sv, flow/ |
 | tia | SPICE | spice/tia.spice |
+| behavioural model | Verilog-A for OpenVAF | model/inctia.va |
 
 The leaf schematics are drawn by hand in xschem, with the reason for each size beside its device, and each is the one source of its netlist. ota_amp, the core with its four boosters, is drawn in Magic by layout/ota_amp.tcl from the kit's device generators: the input pair as A B B A with dummies at both ends, the two halves mirrored about the pair's axis, and both boosters of each kind side by side in the same orientation. cmfb, bias and the feedback network stay schematic, with estimated wire loads, until the specification stands.
 
@@ -37,57 +44,77 @@ The leaf schematics are drawn by hand in xschem, with the reason for each size b
 
 ## Results
 
-Every figure below is simulated by `signoff run signoff/inctia.toml` at the corners named in the column heads: tt is tt, 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C with wcs passives; fast_hot is ff, 3.6 V, 85 C with bcs passives. Each bench simulates ota_amp from its extracted layout (Magic extraction with wiring capacitance) and cmfb, bias and the feedback network from their schematics with estimated wire loads. signoff marks such a figure "on the schematic", because cmfb and bias have no layout yet. The other column holds the crossings that temperature or supply reach from a named corner, the typical sheet at both temperature ends, and the mismatch samples. The offset is untrimmed, a sigma over 30 fixed-seed mismatch samples. Rows marked not built have no bench yet, and they and every missed row are listed in signoff/pending.
+Every figure below is simulated by `signoff run signoff/inctia.toml` at the corners named in the column heads: tt is tt, 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C with wcs passives; fast_hot is ff, 3.6 V, 85 C with bcs passives. Each bench simulates ota_amp from its extracted layout (Magic extraction with wiring capacitance) and cmfb, bias, the feedback networks, the range switches and the level shifter from their schematics with estimated wire loads. signoff marks such a figure "on the schematic", because those blocks have no layout yet. The model rows come from model_ac, which simulates the blocks at each corner and compares the Verilog-A model with the transistors. The logic rows come from Icarus (range_logic) and from the stock OpenROAD flow (range_flow), and repeat in every corner column because neither depends on the analog corner. The range rows come from tia_function, which runs the controller's routed netlist on the kit's standard-cell transistors with the whole amplifier. The other column holds the crossings that temperature or supply reach from a named corner, the typical sheet at both temperature ends, and the mismatch samples. The offset is untrimmed, a sigma over 30 fixed-seed mismatch samples. Every missed row is listed in signoff/pending.
 
 <!-- results: written by scripts/results_table.tcl from the last signoff run -->
 | row | limit | unit | tt | slow_cold | fast_hot | other |
 |---|---|---|---|---|---|---|
 | transimpedance | 16 to 24 | kOhm | 20.26 | 18.32 | 20.54 |  |
-| bandwidth | >= 40 | MHz | 58.34 | 58.49 | 62.44 |  |
-| noise | <= 12 | nA rms | 6.764 | 6.158 | 7.447 |  |
+| bandwidth | >= 40 | MHz | 58.1 | 58.44 | 61.84 |  |
+| noise | <= 12 | nA rms | 6.779 | 6.169 | 7.465 |  |
 | ota_gain | >= 90 | dB | 120.8 | 122.4 | 117.2 |  |
-| step_overshoot | <= 15 | % | 2.529 | 1.206 | 5.134 |  |
-| step_settling | <= 60 | ns | 21.18 | 20.6 | 27.88 |  |
+| step_overshoot | <= 15 | % | 3.042 | 1.597 | 5.758 |  |
+| step_settling | <= 60 | ns | 21.36 | 20.87 | 28.77 |  |
 | startup_cm | <= 2 | us | 0 | 0 | 0 |  |
-| supply_current | <= 3 | mA | 1.502 |  |  |  |
+| supply_current | <= 3 | mA | 1.505 |  |  |  |
 | function_scale_typical | 16 to 24 | kOhm | 20.26 |  |  |  |
-| function_clean_typical | <= 1 | % | 3.658e-5 |  |  |  |
+| function_clean_typical | <= 1 | % | 7.16e-5 |  |  |  |
 | function_scale | 16 to 24 | kOhm | 20.26 | 18.32 | 20.54 |  |
-| function_clean | <= 1 | % | 3.658e-5 | 1.842e-6 | 0.0003267 |  |
+| function_clean | <= 1 | % | 7.16e-5 | 5.84e-6 | 0.0005967 |  |
 | booster_ncas_p | <= 20 | % | 0.0316 | 0.03729 | 0.03025 |  |
 | booster_ncas_n | <= 20 | % | 0.03263 | 0.03837 | 0.0313 |  |
 | booster_pcas_p | <= 20 | % | 0.008204 | 0.008049 | 0.008625 |  |
 | booster_pcas_n | <= 20 | % | 0.008224 | 0.008071 | 0.008646 |  |
-| cm_loop | <= 20 | % | 7.662 | 6.301 | 8.988 |  |
-| model_bandwidth | <= 10 | % | not built | | | |
-| logic_bench | <= 0 |  | not built | | | |
-| logic_reset | <= 0 |  | not built | | | |
-| logic_routing | <= 0 |  | not built | | | |
-| logic_slack_slow_setup | >= 0 | ns | not built | | | |
-| logic_slack_slow_hold | >= 0 | ns | not built | | | |
-| logic_slack_fast_setup | >= 0 | ns | not built | | | |
-| logic_slack_fast_hold | >= 0 | ns | not built | | | |
+| cm_loop | <= 20 | % | 7.793 | 6.433 | 9.122 |  |
+| model_bandwidth | <= 10 | % | 0.2558 | 0.2934 | 0.3035 |  |
+| logic_bench | <= 0 |  | 0 | 0 | 0 |  |
+| logic_reset | <= 0 |  | 0 | 0 | 0 |  |
+| logic_routing | <= 0 |  | 0 | 0 | 0 |  |
+| logic_slack_slow_setup | >= 0 | ns | 1.637 | 1.637 | 1.637 |  |
+| logic_slack_slow_hold | >= 0 | ns | 0.2472 | 0.2472 | 0.2472 |  |
+| logic_slack_fast_setup | >= 0 | ns | 1.851 | 1.851 | 1.851 |  |
+| logic_slack_fast_hold | >= 0 | ns | 0.0753 | 0.0753 | 0.0753 |  |
 | offset (stretch) | <= 6 | mV |  |  |  | 1.951 (tt, sigma of 30 samples) |
-| spot_noise (stretch) | <= 1.1 | pA/rtHz | 0.9689 |  |  |  |
+| spot_noise (stretch) | <= 1.1 | pA/rtHz | 0.9695 |  |  |  |
 | transimpedance_typical_sheet | 16 to 24 | kOhm |  |  |  | 16.04 (tt temp=-40), 23.95 (tt temp=85) |
-| overload_settling | <= 60 | ns | 21.23 | 20.81 | 27.88 |  |
-| overload_cm | <= 2 | us | 0.1879 | 0.2548 | 0.1167 |  |
+| overload_settling | <= 60 | ns | 21.4 | 21.06 | 28.76 |  |
+| overload_cm | <= 2 | us | 0.1883 | 0.2554 | 0.1171 |  |
 | stress_vgs | <= 3.3 | V |  |  | 2.91 |  |
 | stress_vgd | <= 3.3 | V |  |  | 2.889 |  |
 | stress_vds | <= 3.3 | V |  |  | 3.157 |  |
 | cm_phase_margin | >= 45 | deg | 87.23 | 96.66 | 83.42 |  |
 | startup_cm_mismatch | <= 2 | us |  |  |  | 0 (worst of 30 samples at tt) |
 | transimpedance_slow_hot | 16 to 24 | kOhm |  |  |  | 27.36 (slow_cold temp=85) |
-| bandwidth_slow_hot | >= 40 | MHz |  |  |  | 39.57 (slow_cold temp=85) |
-| step_settling_slow_hot | <= 60 | ns |  |  |  | 28.91 (slow_cold temp=85) |
+| bandwidth_slow_hot | >= 40 | MHz |  |  |  | 39.64 (slow_cold temp=85) |
+| step_settling_slow_hot | <= 60 | ns |  |  |  | 29.63 (slow_cold temp=85) |
 | transimpedance_fast_cold | 16 to 24 | kOhm |  |  |  | 13.75 (fast_hot temp=-40) |
-| bandwidth_fast_cold | >= 40 | MHz |  |  |  | 89.97 (fast_hot temp=-40) |
-| step_overshoot_fast_cold | <= 15 | % |  |  |  | 6.206 (fast_hot temp=-40) |
+| bandwidth_fast_cold | >= 40 | MHz |  |  |  | 88.93 (fast_hot temp=-40) |
+| step_overshoot_fast_cold | <= 15 | % |  |  |  | 6.848 (fast_hot temp=-40) |
 | transimpedance_fast_low | 16 to 24 | kOhm |  |  |  | 20.54 (fast_hot vdd=3.0) |
-| bandwidth_fast_low | >= 40 | MHz |  |  |  | 62.41 (fast_hot vdd=3.0) |
-| step_overshoot_fast_low | <= 15 | % |  |  |  | 5.259 (fast_hot vdd=3.0) |
-| step_settling_fast_low | <= 60 | ns |  |  |  | 28.02 (fast_hot vdd=3.0) |
-| overload_settling_fast_low | <= 60 | ns |  |  |  | 28 (fast_hot vdd=3.0) |
+| bandwidth_fast_low | >= 40 | MHz |  |  |  | 61.79 (fast_hot vdd=3.0) |
+| step_overshoot_fast_low | <= 15 | % |  |  |  | 5.887 (fast_hot vdd=3.0) |
+| step_settling_fast_low | <= 60 | ns |  |  |  | 28.89 (fast_hot vdd=3.0) |
+| overload_settling_fast_low | <= 60 | ns |  |  |  | 28.88 (fast_hot vdd=3.0) |
+| transimpedance_range2 | 4 to 6 | kOhm | 5.069 | 4.657 | 5.085 |  |
+| bandwidth_range2 | >= 40 | MHz | 59.63 | 59.72 | 65.15 |  |
+| step_overshoot_range2 | <= 15 | % | 5.184e-5 | 1.809e-6 | 0.1427 |  |
+| step_settling_range2 | <= 60 | ns | 16.3 | 17.63 | 16.33 |  |
+| step_scale_range2 | 4 to 6 | kOhm | 5.07 | 4.657 | 5.085 |  |
+| function_scale_range2 | 4 to 6 | kOhm | 5.07 | 4.657 | 5.085 |  |
+| function_clean_range2 | <= 1 | % | 4.631e-6 | 5.132e-6 | 1.059e-5 |  |
+| stress_vgs_range | <= 3.3 | V |  |  | 2.91 |  |
+| stress_vgd_range | <= 3.3 | V |  |  | 2.889 |  |
+| stress_vds_range | <= 3.3 | V |  |  | 3.176 |  |
+| range_function_scale1 | 16 to 24 | kOhm | 20.26 | 18.32 | 20.54 |  |
+| range_function_scale2 | 4 to 6 | kOhm | 5.07 | 4.657 | 5.085 |  |
+| range_valid_lead_up | >= 0 | ns | 7.961 | 10.65 | 6.327 |  |
+| range_valid_lead_down | >= 0 | ns | 1.836 | 1.222 | 2.38 |  |
+| range_valid_margin_up | >= 0 | ns | 56.36 | 54.57 | 59.03 |  |
+| range_valid_margin_down | >= 0 | ns | 50.42 | 50.91 | 43.51 |  |
+| range_reset_mask | >= 80 | ns | 95.52 | 95.85 | 95.36 |  |
+| model_f3db | >= 40 | MHz | 57.95 | 58.27 | 61.65 |  |
+| model_noise | <= 12 | nA rms | 6.856 | 6.234 | 7.553 |  |
+| model_bandwidth_range2 | <= 10 | % | 2.019 | 3.478 | 1.417 |  |
 <!-- end of results -->
 
 The main job, `make`, runs the 64-bit photocurrent pulse train at tt.
@@ -101,13 +128,18 @@ The main job, `make`, runs the 64-bit photocurrent pulse train at tt.
 | outp, outn | output | differential output at the vcm voltage, each loaded by 1 pF |
 | vcm | input | common-mode reference, 1.5 V |
 | ibias | input | 10 uA sunk into a diode-connected NMOS |
+| vddl | supply | 1.2 V logic supply (1.08 to 1.32 V) |
+| clk | input | range controller clock, 100 MHz at most |
+| rst_n | input | asynchronous reset, active low |
+| range_sel | input | asynchronous range request, 1 for the second range |
+| data_valid | output | high when the output has settled in the present range |
 
 ## Building and testing
 
-You need the chip tools that this machine image provides: ngspice, xschem, Magic, KLayout, Tcl, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+You need the chip tools that this machine image provides: ngspice, xschem, Magic, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock flow under $FLOW_HOME, Tcl, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 ```
-make           # netlist the schematics, draw ota_amp and run the pulse train at tt
+make           # netlist the schematics, draw ota_amp, build the controller and the model, and run the pulse train at tt
 make test      # the tests that CI runs: measurement and layout-rule tests, then signoff run on every configuration
 ```
 
@@ -116,6 +148,9 @@ make test      # the tests that CI runs: measurement and layout-rule tests, then
 | target | what it does |
 |---|---|
 | `make layout` | draws ota_amp in Magic (build/layout/ota_amp.gds) and writes the netlist that LVS compares it with |
+| `make logic-netlist` | runs the range controller through the stock OpenROAD flow and converts its netlist to the kit's standard cells for ngspice (build/logic/range_ctrl.spice) |
+| `make model` | compiles the behavioural model with OpenVAF (build/model/inctia.osdi) |
+| `make records` | PRBS15 records of 32767 bits on the model in both ranges at the three corners, outside CI (build/records/records.txt) |
 | `make layout-rules` | the project's own check of LU.b and the wide-line spacing rules on the layout |
 | `make opreport CORNER=tt` | VDS - VDSAT and VGS of every MOS device after a settled transient, on the schematic |
 | `make crossings` | the shortest bench of each block at the crossings of process, passives, supply and temperature (crossings/crossings.toml, outside CI) |

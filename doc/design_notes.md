@@ -54,6 +54,32 @@ The crossings run gave 16.000 kOhm at ss, -40 C and 23.955 kOhm at ff, 85 C, bot
 
 op_report gave 24 mV of VDS - VDSAT on xcndiode of boost_p at fast_hot and 51 mV on xcnout at slow_cold. xcndiode's drain is one mirror VGS above vss, and its source sat only 0.19 V below that. xcnout's drain is the PMOS cascode gate, which is low at slow_cold. Both NMOS cascodes went from 16/0.5 um to 4/1 um, so their higher VGS lowers the mirror drains, and the mirror keeps enough VDS. The least margin of these four devices is now 84 mV, at slow_cold and ss, -40 C with typical passives (scratch operating-point runs at eight corners).
 
+### Range controller flow and netlist
+
+- The netlist converter first read only 4 of the kit's 84 cells. The banner lines of the kit's Verilog (`//****`) opened a block comment when block comments were stripped first. scripts/verilog_spice.tcl now scans for whichever comment opener comes first.
+- Two output ports assigned from one net made the second assign overwrite the first, so a port vanished from the subcircuit. The converter groups assigned nets and fails when a group holds two ports, or a port and a rail.
+- The floorplan snapped the core from 20.16 um to 22.68 um in y (IFP-0028), off the 3.78 um row grid. The core area now starts on both the row grid and the 0.42 um track grid.
+- The flow's own copies of the slow and fast Liberty files are a newer revision than the kit's. SLOW_LIB_FILES and FAST_LIB_FILES point at the kit's files, so the flow repairs against the files that the slack figures are read from.
+
+### Model parameter runs
+
+- Four amplifier copies and two level shifters in one deck failed every operating-point fallback, and each ac or noise analysis re-solved the operating point at about 5 s a copy. model_ac runs one amplifier per deck and no separate op before ac.
+- A .nodeset of 1.5 V on the summing and output nodes made gmin and source stepping fail, and the operating point took 468 s. The nodesets were dropped.
+- The OTA's phase has no solution as two real poles from two frequencies. The second pole is a one-pole least-squares fit of the phase from 30 to 300 MHz, where the loop crosses over.
+- The white noise density read at 10 MHz still held about 7 % of flicker noise (corner near 1.6 MHz). The white and flicker parts are now solved exactly from the densities at 1 kHz and 10 MHz.
+- A PWL pattern with points only at its transitions ramped across whole bits. scripts/records.tcl writes the old level at each bit boundary before the edge, as scripts/pulse_pattern.tcl does.
+- ngspice scans a long PWL source at every step, so a record of 32767 bits spends about 130 s in the source alone. The bit sampling also scanned the trace from its start for every bit, which took about 60 s a record, and measure::at now finds its point by bisection.
+
+### Second range switch and level shifter
+
+- xschem exited with code 10 when the symbol's pins were in and out and the schematic's were iopins, so make failed. Every pin of the new cells is inout, as in the other cells.
+- A strong pull-down in the switch driver pulled push to 0 while up still held the switch gate at vdd, which put 3.347 V across cdown at fast_hot when leaving the second range. down is now 2/0.6 um and cdown 16 um wide, so push stays near vddl - Vtn (3.11 V on cdown at most).
+- With the PMOS cascode gates of the shifter at vddl, the PMOS side had about 0.16 V of drive at 3.0 V and -40 C, and the switch gate took 550 ns. The cascode gates moved to vpc, three |Vtp| below vdd, from a diode stack of about 1 uA.
+- The low PMOS node then drifted down to vpc, the cross-coupled loads had 2.6 V of drive and beat the 2 um input devices, and the two sides fought with 33 uA. The cascode bulks went from their sources to vdd, so leakage lifts the low node, and the input devices went to 8 um.
+- The range-1 operating point at ss, 85 C, 3.0 V, wcs already needed ngspice's transient fallback, and a capacitor from vpc to vdd tipped it over. The capacitor now goes to vss.
+- The range-2 step bench could pass with the switch stuck open, because overshoot and settling carry no scale. Its post also prints the settled step over 40 uA, judged by the row step_scale_range2.
+- The first tia_function run at tt gave 92 ns of settling after the change back to the first range, 12.5 ns after data_valid rose. The shifter's loads (0.5/4 um) gave a few hundred nA once the PMOS cascodes clamped the low node near vpc + |Vtp|, so the latch sat near its balance point for about 60 ns before the switch gate fell. The loads are now 2/1 um and the PMOS cascodes 8/0.5 um, so the input side still wins, and the switch gate falls to 10 % within 19 ns at the named corners and 27 ns at ss, 85 C, 3.0 V (scratch runs of the shifter with both switches).
+
 ## Departures from the architecture
 
 - vrefp comes from a PMOS load replica run as a diode at a quarter of the load's current density, so it sits near vdd - 0.81 V rather than vdd - 0.45 V. A replica at the load's own density gives vbp, and shifting it up needs headroom that vdd cannot give. The load keeps 576 mV of VDS - VDSAT at tt and the PMOS cascode 695 mV (op_report, tt).
