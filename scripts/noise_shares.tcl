@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Noise shares of the tia's blocks
 
+source [file join [file dirname [info script]] stress.tcl]
+
 namespace eval shares {
     variable groups {feedback range_branch level_shifter input_pair loads cascodes tail dummies boosters booster_caps cmfb bias photodiode_bench vcm_bench}
 }
@@ -43,21 +45,15 @@ proc shares::devices {path} {
 
 # terminals of every device of the extracted ota_amp: dict name -> {model nets}
 proc shares::ota_devices {path} {
-    if {![file readable $path]} { error "noise_shares: no file $path" }
-    set handle [open $path]
-    set inside 0
+    set subckts [stress::subckts [list $path]]
+    if {![dict exists $subckts ota_amp]} { error "noise_shares: no extracted ota_amp in $path" }
     set found {}
-    foreach line [split [read $handle] \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[llength $words] == 0} { continue }
-        if {[lindex $words 0] eq ".subckt"} { set inside [expr {[lindex $words 1] eq "ota_amp"}]; continue }
-        if {[lindex $words 0] eq ".ends"} { set inside 0; continue }
-        if {!$inside || [string index [lindex $words 0] 0] ne "x"} { continue }
+    foreach words [lindex [dict get $subckts ota_amp] 1] {
+        if {[string index [lindex $words 0] 0] ne "x"} { continue }
         set nets [lsearch -all -inline -not [lrange $words 1 end] *=*]
         dict set found [lindex $words 0] [list [lindex $nets end] [lrange $nets 0 end-1]]
     }
-    close $handle
-    if {[dict size $found] == 0} { error "noise_shares: no extracted ota_amp in $path" }
+    if {[dict size $found] == 0} { error "noise_shares: no devices in the ota_amp of $path" }
     return $found
 }
 

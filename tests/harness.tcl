@@ -37,6 +37,23 @@ proc fails {script} {
     return [catch {uplevel 1 $script}]
 }
 
+# write a test input of the case's own
+proc write_case {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# frequencies from start to stop, evenly spaced on a log scale
+proc log_grid {start stop per_decade} {
+    set points {}
+    set count [expr {int(round(log10($stop / $start) * $per_decade))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend points [expr {$start * pow(10, double($i) / $per_decade)}]
+    }
+    return $points
+}
+
 proc near {value expected tolerance} {
     if {abs($value - $expected) <= $tolerance} { return 1 }
     return "got $value, expected $expected within $tolerance"

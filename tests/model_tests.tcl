@@ -11,21 +11,6 @@ set scratch [file join [pwd] build tests model]
 file mkdir $scratch
 set pi [expr {acos(-1)}]
 
-proc log_grid {start stop per_decade} {
-    set points {}
-    set count [expr {int(round(log10($stop / $start) * $per_decade))}]
-    for {set i 0} {$i <= $count} {incr i} {
-        lappend points [expr {$start * pow(10, double($i) / $per_decade)}]
-    }
-    return $points
-}
-
-proc write_case {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # an OTA of transconductance gm with one pole, output conductance go and
 # capacitance cout, into a load capacitance; returns vd, vo and id per frequency
 proc ota_run {freqs gm pole go cout cload} {

@@ -7,15 +7,6 @@ source [file join $here .. scripts measure.tcl]
 source [file join $here harness.tcl]
 
 # waveforms with a known answer
-proc log_grid {start stop per_decade} {
-    set points {}
-    set count [expr {int(round(log10($stop / $start) * $per_decade))}]
-    for {set i 0} {$i <= $count} {incr i} {
-        lappend points [expr {$start * pow(10, double($i) / $per_decade)}]
-    }
-    return $points
-}
-
 proc single_pole {freqs pole gain} {
     set mags {}
     foreach f $freqs { lappend mags [expr {$gain / sqrt(1 + pow($f / $pole, 2))}] }
@@ -47,12 +38,6 @@ proc first_order {t0 v0 v1 tau stop step} {
         lappend values [expr {$v1 + ($v0 - $v1) * exp(-($t - $t0) / $tau)}]
     }
     return [list $times $values]
-}
-
-proc write_case {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 puts "inctia tests"

@@ -25,7 +25,7 @@ In the second range a branch of 3.8 kOhm of rsil with a 0.74 pF cap_cmim shunt i
 
 The controller (rtl/range_ctrl.sv, described in doc/range_controller.md) synchronises range_sel to clk and updates the range register on the third rising clk edge after range_sel changes. data_valid falls on that edge and rises 8 clk edges later, and a further change during the count restarts it. After rst_n is released, data_valid rises on the 10th rising edge. At 100 MHz the mask is 80 ns against a settling time of at most 37 ns at the named corners, and a slower clock only lengthens it. Sample the output only while data_valid is high.
 
-| figure (tia_function, whole circuit with the controller's netlist on transistors) | tt | slow_cold | fast_hot |
+| figure (tia_function in `signoff run signoff/inctia.toml`, whole circuit with the controller's netlist on transistors) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | output settling to 0.1 % after the change to the second range (ns) | 23.6 | 25.3 | 20.9 |
 | output settling to 0.1 % after the change back to the first range (ns) | 29.5 | 29.0 | 36.4 |
@@ -35,7 +35,7 @@ The controller (rtl/range_ctrl.sv, described in doc/range_controller.md) synchro
 | data_valid rises after the output has settled, to the first range (ns) | 50.4 | 50.9 | 43.5 |
 | data_valid rises after reset release (ns) | 95.5 | 95.8 | 95.4 |
 
-The controller is 23 standard cells after synthesis, 9 of them flip-flops. Through the stock OpenROAD flow it routes with no violation, and with a 5 % derate its worst setup and hold slack is 1.64 and 0.25 ns at the slow corner (1.08 V, 125 C) and 1.85 and 0.075 ns at the fast corner (1.32 V, -40 C) for a 10 ns clock.
+The controller is 23 standard cells after synthesis, 9 of them flip-flops. In the range_flow bench of `signoff run signoff/inctia.toml`, the stock OpenROAD flow routes it with no violation, and with a 5 % derate its worst setup and hold slack is 1.64 and 0.25 ns at the slow corner (1.08 V, 125 C) and 1.85 and 0.075 ns at the fast corner (1.32 V, -40 C) for a 10 ns clock.
 
 ## Electrical characteristics
 

@@ -69,6 +69,7 @@ op_report gave 24 mV of VDS - VDSAT on xcndiode of boost_p at fast_hot and 51 mV
 - The white noise density read at 10 MHz still held about 7 % of flicker noise (corner near 1.6 MHz). The white and flicker parts are now solved exactly from the densities at 1 kHz and 10 MHz.
 - A PWL pattern with points only at its transitions ramped across whole bits. scripts/records.tcl writes the old level at each bit boundary before the edge, as scripts/pulse_pattern.tcl does.
 - ngspice scans a long PWL source at every step, so a record of 32767 bits spends about 130 s in the source alone. The bit sampling also scanned the trace from its start for every bit, which took about 60 s a record, and measure::at now finds its point by bisection.
+- The first `make records` stopped at every corner with no model_ac figures, because scripts/records.tcl took the configuration's name from the first `name =` line of the file, which in signoff/inctia.toml is a cell's. It now reads a name only above the first table, and a test case holds a configuration whose first name is a cell's.
 
 ### Second range switch and level shifter
 
