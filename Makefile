@@ -1,6 +1,6 @@
 # inctia build
 
-CELLS := ota_core boost_n boost_p cmfb bias range_switch level_shifter
+CELLS := ota_core boost_n boost_p cmfb bias range_switch level_shifter input_clamp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

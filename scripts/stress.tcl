@@ -12,6 +12,7 @@ namespace eval stress {
         build/xschem/ota_core.spice build/xschem/boost_n.spice build/xschem/boost_p.spice
         build/xschem/cmfb.spice build/xschem/bias.spice
         build/xschem/range_switch.spice build/xschem/level_shifter.spice
+        build/xschem/input_clamp.spice
         spice/ota_amp.spice spice/tia_amp.spice benches/frontend.spice
     }
 

@@ -2,13 +2,15 @@
 
 .include spice/ota_amp.spice
 
-* feedback from an output to an input: about 10.5 kOhm of rsil in four strips, 0.33 pF of cap_cmim
+* feedback from an output to an input: about 10.5 kOhm of rsil in four strips and
+* 0.32 pF of cap_cmim, trimmed from 0.33 pF to pay for the input clamp at the slow
+* and hot crossing, where the bandwidth is narrowest
 .subckt feedback out in vss
 xrf1 out rf1 vss rsil w=0.7u l=268.2u b=0
 xrf2 rf1 rf2 vss rsil w=0.7u l=268.2u b=0
 xrf3 rf2 rf3 vss rsil w=0.7u l=268.2u b=0
 xrf4 rf3 in vss rsil w=0.7u l=268.2u b=0
-xcf out in cap_cmim w=14.7u l=14.7u m=1
+xcf out in cap_cmim w=14.4u l=14.4u m=1
 .ends
 
 * second-range branch from an output to an input: about 3.8 kOhm of rppd in two strips,
@@ -61,6 +63,9 @@ vprobe_outn outn fb_outn dc 0
 * feedback, outn to inp and outp to inn
 xfb_p fb_outn inp vss feedback
 xfb_n fb_outp inn vss feedback
+
+* overload clamp between the summing nodes
+xclamp inp inn input_clamp
 
 * second range, outn to inp and outp to inn
 xfb2_p fb_outn inp range_gate vss feedback_range

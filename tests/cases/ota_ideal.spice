@@ -30,3 +30,8 @@ roff branch summing 1g
 .subckt level_shifter vdd vss vddl range gate
 rgate gate vss 1meg
 .ends
+
+* the input clamp is off with no photocurrent
+.subckt input_clamp inp inn
+roff inp inn 1g
+.ends
