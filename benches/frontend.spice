@@ -23,6 +23,11 @@ cload_n outn vss 1p
 * about 100 V in the first Newton step from an all-zero guess, where the models
 * give no number; the diode is reverse biased by about 2 V at the operating point
 dcompliance ibias vdd dcompliance
+
+* First guesses at the macro's pins, as a top-level deck gives them. From the
+* all-zero guess every channel is off, and at -40 C the first Newton steps see a
+* singular matrix and the sense resistors far outside their model's range.
+.nodeset v(ibias)=0.9 v(inp)=1.5 v(inn)=1.5 v(outp)=1.5 v(outn)=1.5
 .ends
 
 .model dcompliance d

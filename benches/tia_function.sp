@@ -21,6 +21,11 @@ rvcm vcmpin vcm 1k
 cload_p outp 0 1p
 cload_n outn 0 1p
 
+* bias reference's compliance and first guesses at the pins, as in benches/frontend.spice
+dcompliance ibias vdd dcompliance
+.model dcompliance d
+.nodeset v(ibias)=0.9 v(inp)=1.5 v(inn)=1.5 v(outp)=1.5 v(outn)=1.5
+
 * 100 MHz clock, reset released at 100 ns, range_sel off the clock edges
 vclk clk_source 0 pulse(0 {vddl} 5n 1n 1n 4n 10n)
 rclk clk_source clk 50
