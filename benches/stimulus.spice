@@ -13,11 +13,12 @@
 .param pulse_current=10u
 .param pulse_current_range2=40u
 
-* overload pulse, ten times full scale, then the normal step
+* overload pulse, ten times full scale, then the normal step 60 ns after it
 .param overload_start=100n
 .param overload_end=300n
 .param overload_current=100u
-.param overload_step=500n
+.param overload_current_range2=400u
+.param overload_step=360n
 
 * supply and bias ramp
 .param ramp_end=1u

@@ -160,6 +160,16 @@ proc measure::stays_within {times values tstart target band} {
     return [expr {$last - $tstart}]
 }
 
+# lowest value of a trace from t0 to t1, the ends interpolated
+proc measure::lowest {times values t0 t1} {
+    if {$t1 <= $t0} { error "measure: empty interval" }
+    set low [expr {min([measure::at $times $values $t0], [measure::at $times $values $t1])}]
+    foreach t $times v $values {
+        if {$t > $t0 && $t < $t1 && $v < $low} { set low $v }
+    }
+    return $low
+}
+
 # value at x inside the segment from point i-1 to point i
 proc measure::inside {xs ys i x} {
     set xa [lindex $xs [expr {$i - 1}]]

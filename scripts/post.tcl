@@ -57,12 +57,26 @@ switch -- [lindex $argv 0] {
         figure settle_ns [expr {[measure::settle $times $vd $step_start 1e-3] * 1e9}]
     }
     tia_overload {
-        set rows [measure::table [data tia_overload.txt] 4]
+        set rows [measure::table [data tia_overload.txt] 10]
         lassign [measure::columns $rows 0 1] times vd
         lassign [measure::columns $rows 2 3] times cm
-        set overload_end [expr {[stimulus overload_end] + [stimulus step_edge]}]
+        lassign [measure::columns $rows 4 5] times inp
+        lassign [measure::columns $rows 6 7] times inn
+        lassign [measure::columns $rows 8 9] times supply
+        set edge [stimulus step_edge]
+        set overload_end [expr {[stimulus overload_end] + $edge}]
         figure settle_ns [expr {[measure::settle $times $vd [stimulus overload_step] 1e-3] * 1e9}]
         figure cm_recover_us [expr {[measure::stays_within $times $cm $overload_end $vcm 0.05] * 1e6}]
+
+        # summing nodes inside the supply over the whole record
+        set stop [lindex $times end]
+        set top [lmap s $supply p $inp n $inn { expr {$s - max($p, $n)} }]
+        set bottom [lmap p $inp n $inn { expr {min($p, $n)} }]
+        figure summing_margin_v [expr {min([measure::lowest $times $top 0 $stop], [measure::lowest $times $bottom 0 $stop])}]
+
+        # the photocurrent's sign at the output, from 20 ns after the pulse's edge to its end
+        set start [expr {[stimulus overload_start] + $edge + 20e-9}]
+        figure sign_margin_v [measure::lowest $times $vd $start [stimulus overload_end]]
     }
     tia_pulse {
         lassign [wave tia_pulse.txt] times vd

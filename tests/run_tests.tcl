@@ -106,6 +106,22 @@ case stays_within_known {
 case stays_within_never_fails {
     fails { measure::stays_within {0 1 2} {0 0 0} 0.5 1.5 0.05 }
 }
+case lowest_inside_the_window {
+    near [measure::lowest {0 1 2 3 4} {5 3 -1 2 -4} 0.5 3.5] -1.0 1e-9
+}
+case lowest_interpolates_the_ends {
+    # the trace falls from 4 to 0 over 0 to 4; from 1 to 2.5 it is lowest at 2.5, 1.5
+    near [measure::lowest {0 4} {4 0} 1 2.5] 1.5 1e-9
+}
+case lowest_ignores_points_outside {
+    near [measure::lowest {0 1 2 3 4} {-9 3 2 3 -9} 1 3] 2.0 1e-9
+}
+case lowest_outside_the_data_fails {
+    fails { measure::lowest {0 1 2} {0 0 0} 1 5 }
+}
+case lowest_empty_window_fails {
+    fails { measure::lowest {0 1 2} {0 0 0} 1.5 1.5 }
+}
 
 # mean and noise
 case mean_of_ramp {
@@ -206,7 +222,7 @@ case stimulus_of_the_benches {
     set stimulus [measure::stimulus [file join $here .. benches stimulus.spice]]
     set missing {}
     foreach name {step_start step_edge step_current_range2 pulse_start pulse_period pulse_edge pulse_current
-            pulse_current_range2 overload_end overload_step ramp_end function_current vcm_voltage} {
+            pulse_current_range2 overload_start overload_end overload_step ramp_end function_current vcm_voltage} {
         if {![dict exists $stimulus $name]} { lappend missing $name }
     }
     expr {[llength $missing] ? "missing: $missing" : 1}
@@ -214,7 +230,7 @@ case stimulus_of_the_benches {
 case decks_include_the_stimulus {
     # each deck whose figures post.tcl reads with stimulus times names the stimulus file
     set missing {}
-    foreach deck {step_setup.spice step_setup_range2.spice tia_overload.sp tia_pulse.sp tia_pulse_range2.sp
+    foreach deck {step_setup.spice step_setup_range2.spice overload_setup.spice tia_pulse.sp tia_pulse_range2.sp
             tia_startup.sp tia_function.sp} {
         set handle [open [file join $here .. benches $deck]]
         set text [read $handle]
@@ -288,24 +304,74 @@ case post_startup_from_ramp_end {
     regexp {cm_final_mv = (\S+)} $output -> final
     expr {[near $settle 1.5 0.01] eq "1" && [near $final 0.0 0.01] eq "1" ? 1 : "settle $settle us, final $final mV"}
 }
-case post_overload_from_its_times {
-    # the 10 uA step at 500 ns settles in 6.908 tau; the common mode, low by 0.3 V
-    # at the pulse's end (301 ns), enters its band 2 us later
-    set folder [file join [pwd] build tests overload_run]
+# an overload record with known answers: the 10 uA step at 360 ns settles in
+# 6.908 tau, the common mode, low by 0.3 V at the pulse's end (301 ns), enters
+# its band 2 us later, vd dips to 0.05 V 250 ns into the record, and inp peaks
+# 0.4 V under the supply while inn falls to 0.7 V
+proc overload_run {name {inp_peak 2.9} {vd_dip 0.05}} {
+    set folder [file join [pwd] build tests $name]
     file mkdir $folder
     set tau_cm [expr {2e-6 / log(0.3 / 0.05)}]
     set text ""
     for {set t 0.0} {$t <= 2.6e-6} {set t [expr {$t + 0.05e-9}]} {
-        set vd [expr {$t < 500e-9 ? -0.1 : 0.1 - 0.2 * exp(-($t - 500e-9) / 3e-9)}]
+        if {$t < 101e-9} {
+            set vd -0.1
+        } elseif {$t < 301e-9} {
+            set vd [expr {0.3 - (0.3 - $vd_dip) * exp(-pow(($t - 250e-9) / 10e-9, 2))}]
+        } elseif {$t < 360e-9} {
+            set vd -0.1
+        } else {
+            set vd [expr {0.1 - 0.2 * exp(-($t - 360e-9) / 3e-9)}]
+        }
         set cm [expr {$t < 301e-9 ? 1.2 : 1.5 - 0.3 * exp(-($t - 301e-9) / $tau_cm)}]
-        append text [format " %.9e %.9e %.9e %.9e\n" $t $vd $t $cm]
+        set pulse [expr {exp(-pow(($t - 200e-9) / 50e-9, 2))}]
+        set inp [expr {1.5 + ($inp_peak - 1.5) * $pulse}]
+        set inn [expr {1.5 - 0.8 * $pulse}]
+        append text [format " %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e\n" $t $vd $t $cm $t $inp $t $inn $t 3.3]
     }
     write_case [file join $folder tia_overload.txt] $text
-    lassign [post tia_overload $folder] status output
+    return [post tia_overload $folder]
+}
+proc overload_figures {output} {
+    set found {}
+    foreach name {settle_ns cm_recover_us summing_margin_v sign_margin_v} {
+        if {![regexp "$name = (\\S+)" $output -> value]} { error "no $name in: $output" }
+        dict set found $name $value
+    }
+    return $found
+}
+case post_overload_from_its_times {
+    lassign [overload_run overload_run] status output
     if {$status} { return "post failed: $output" }
-    regexp {settle_ns = (\S+)} $output -> settle
-    regexp {cm_recover_us = (\S+)} $output -> recover
-    expr {[near $settle 20.72 0.1] eq "1" && [near $recover 2.0 0.01] eq "1" ? 1 : "settle $settle ns, recovery $recover us"}
+    set found [overload_figures $output]
+    expr {[near [dict get $found settle_ns] 20.72 0.1] eq "1" && [near [dict get $found cm_recover_us] 2.0 0.01] eq "1"
+          && [near [dict get $found summing_margin_v] 0.4 1e-3] eq "1" && [near [dict get $found sign_margin_v] 0.05 1e-3] eq "1"
+          ? 1 : "figures $found"}
+}
+case post_overload_low_node_sets_margin {
+    # inp peaks only 2.0 V, so inn's 0.7 V above vss is the smaller margin
+    lassign [overload_run overload_low 2.0] status output
+    if {$status} { return "post failed: $output" }
+    near [dict get [overload_figures $output] summing_margin_v] 0.7 1e-3
+}
+case post_overload_node_above_supply_is_negative {
+    lassign [overload_run overload_above 3.5] status output
+    if {$status} { return "post failed: $output" }
+    near [dict get [overload_figures $output] summing_margin_v] -0.2 1e-3
+}
+case post_overload_reversed_sign_is_negative {
+    lassign [overload_run overload_reversed 2.9 -0.07] status output
+    if {$status} { return "post failed: $output" }
+    near [dict get [overload_figures $output] sign_margin_v] -0.07 1e-3
+}
+case post_overload_short_rows_fail {
+    # the four-column record of the earlier deck must not be read
+    set folder [file join [pwd] build tests overload_short]
+    file mkdir $folder
+    set text ""
+    for {set i 0} {$i < 100} {incr i} { append text [format " %.6e %.6e %.6e %.6e\n" [expr {$i * 30e-9}] 0.1 [expr {$i * 30e-9}] 1.5] }
+    write_case [file join $folder tia_overload.txt] $text
+    lindex [post tia_overload $folder] 0
 }
 case post_missing_run_fails {
     lindex [post tia_step [file join $cases no_such_run]] 0
