@@ -123,22 +123,56 @@ proc stress::voltage {row node} {
     error "stress: $node was not saved"
 }
 
-# largest |VGS|, |VGD| and |VDS| over every row, each with its device and time
-proc stress::judge {devices rows} {
-    set worst [dict create vgs {0.0 "" 0} vgd {0.0 "" 0} vds {0.0 "" 0}]
+# largest |VGS|, |VGD| and |VDS| of each block (the instance that holds the
+# devices), each as {value device time {drain gate source}}
+proc stress::judge_blocks {devices rows} {
+    set blocks {}
+    foreach device $devices {
+        set block [join [lrange [split [lindex $device 0] .] 0 end-1] .]
+        dict set blocks $block {vgs {0.0 "" 0 {}} vgd {0.0 "" 0 {}} vds {0.0 "" 0 {}}}
+    }
     foreach row $rows {
         set time [dict get $row time]
         foreach device $devices {
             lassign $device name model drain gate source bulk
+            set block [join [lrange [split $name .] 0 end-1] .]
             set d [stress::voltage $row $drain]
             set g [stress::voltage $row $gate]
             set s [stress::voltage $row $source]
             foreach {key value} [list vgs [expr {abs($g - $s)}] vgd [expr {abs($g - $d)}] vds [expr {abs($d - $s)}]] {
-                if {$value > [lindex [dict get $worst $key] 0]} { dict set worst $key [list $value $name $time] }
+                if {$value > [lindex [dict get $blocks $block $key] 0]} {
+                    dict set blocks $block $key [list $value $name $time [list $d $g $s]]
+                }
+            }
+        }
+    }
+    return $blocks
+}
+
+# the largest of every block's worst
+proc stress::overall {blocks} {
+    set worst [dict create vgs {0.0 "" 0 {}} vgd {0.0 "" 0 {}} vds {0.0 "" 0 {}}]
+    dict for {block found} $blocks {
+        foreach key {vgs vgd vds} {
+            if {[lindex [dict get $found $key] 0] > [lindex [dict get $worst $key] 0]} {
+                dict set worst $key [dict get $found $key]
             }
         }
     }
     return $worst
+}
+
+# largest |VGS|, |VGD| and |VDS| over every device and row
+proc stress::judge {devices rows} {
+    return [stress::overall [stress::judge_blocks $devices $rows]]
+}
+
+# one line of a block's listing
+proc stress::describe {key worst} {
+    lassign $worst value device time terminals
+    lassign $terminals drain gate source
+    return [format "%s %.3f V in %s at %.0f ns (d %.3f g %.3f s %.3f)" $key $value [lindex [split $device .] end] \
+        [expr {$time * 1e9}] $drain $gate $source]
 }
 
 if {[info script] ne $::argv0} { return }
@@ -146,7 +180,16 @@ if {[info script] ne $::argv0} { return }
 switch -- [lindex $argv 0] {
     report {
         if {![info exists env(SIGNOFF_DIR)]} { error "stress: SIGNOFF_DIR is not set" }
-        set worst [stress::judge [stress::inventory] [stress::samples [file join $env(SIGNOFF_DIR) gate_stress.txt]]]
+        set blocks [stress::judge_blocks [stress::inventory] [stress::samples [file join $env(SIGNOFF_DIR) gate_stress.txt]]]
+
+        # list each block's worst, then the worst of all
+        foreach block [lsort [dict keys $blocks]] {
+            puts "block $block"
+            foreach key {vgs vgd vds} {
+                puts "    [stress::describe $key [dict get $blocks $block $key]]"
+            }
+        }
+        set worst [stress::overall $blocks]
         foreach key {vgs vgd vds} {
             lassign [dict get $worst $key] value device time
             puts [format "largest %s %.3f V in %s at %.0f ns" $key $value $device [expr {$time * 1e9}]]

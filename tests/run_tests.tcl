@@ -503,6 +503,52 @@ case stress_wrong_port_count_fails {
     fails { stress::devices $subckts xdut top {vdd 0 in} }
 }
 
+# each block's worst comes from its own devices and its own row
+proc block_devices {} {
+    set subckts [stress::subckts [list [file join $::here cases stress_blocks.spice]]]
+    return [stress::devices $subckts xdut chain {vdd 0 in out}]
+}
+proc block_row {time in mid out} {
+    return [dict create time $time v(vdd) 3.6 v(in) $in v(xdut.mid) $mid v(out) $out]
+}
+case stress_blocks_listed {
+    set blocks [stress::judge_blocks [block_devices] [list [block_row 0 0.5 3.2 0.3]]]
+    expr {[lsort [dict keys $blocks]] eq {xdut xdut.xfirst xdut.xsecond}}
+}
+case stress_block_terminals {
+    # xfirst.xn: drain mid 3.2, gate in 0.5, source vss
+    set blocks [stress::judge_blocks [block_devices] [list [block_row 0 0.5 3.2 0.3]]]
+    set found [dict get $blocks xdut.xfirst vds]
+    expr {[stress::describe vds $found] eq "vds 3.200 V in xn at 0 ns (d 3.200 g 0.500 s 0.000)"
+        && abs([lindex [dict get $blocks xdut.xsecond vgs] 0] - 3.3) < 1e-9
+        && [lindex [dict get $blocks xdut.xsecond vgs] 1] eq "xdut.xsecond.xp"
+        && abs([lindex [dict get $blocks xdut vds] 0] - 0.3) < 1e-9}
+}
+case stress_block_worst_either_order {
+    # the second stage is worst in the first row, the first stage in the other
+    set early [block_row 0 0.5 3.2 0.3]
+    set late [block_row 1e-6 0.5 0.2 3.1]
+    set forward [stress::judge_blocks [block_devices] [list $early $late]]
+    set backward [stress::judge_blocks [block_devices] [list $late $early]]
+    set ok 1
+    foreach blocks [list $forward $backward] {
+        lassign [dict get $blocks xdut.xfirst vds] value device time
+        set ok [expr {$ok && abs($value - 3.4) < 1e-9 && $device eq "xdut.xfirst.xp" && $time == 1e-6}]
+        lassign [dict get $blocks xdut.xsecond vds] value device time
+        set ok [expr {$ok && abs($value - 3.3) < 1e-9 && $device eq "xdut.xsecond.xp" && $time == 0}]
+    }
+    expr {$ok}
+}
+case stress_overall_picks_worst_block {
+    set first [stress::judge [block_devices] [list [block_row 0 0.5 3.2 0.3]]]
+    set second [stress::judge [block_devices] [list [block_row 0 0.5 0.2 3.1]]]
+    expr {abs([lindex [dict get $first vds] 0] - 3.3) < 1e-9 && [lindex [dict get $first vds] 1] eq "xdut.xsecond.xp"
+        && abs([lindex [dict get $second vds] 0] - 3.4) < 1e-9 && [lindex [dict get $second vds] 1] eq "xdut.xfirst.xp"}
+}
+case stress_block_missing_node_fails {
+    fails { stress::judge_blocks [block_devices] [list [dict remove [block_row 0 0.5 3.2 0.3] v(xdut.mid)]] }
+}
+
 # the README table must pick the sample nearest each row's bound
 source [file join $here .. scripts results_table.tcl]
 dict set spec test_max {min "" max 2 unit us stretch false}
