@@ -170,6 +170,7 @@ proc stress::judge {devices rows} {
 # one line of a block's listing
 proc stress::describe {key worst} {
     lassign $worst value device time terminals
+    if {$device eq ""} { return [format "%s 0.000 V in every device" $key] }
     lassign $terminals drain gate source
     return [format "%s %.3f V in %s at %.0f ns (d %.3f g %.3f s %.3f)" $key $value [lindex [split $device .] end] \
         [expr {$time * 1e9}] $drain $gate $source]

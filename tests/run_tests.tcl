@@ -545,6 +545,13 @@ case stress_overall_picks_worst_block {
     expr {abs([lindex [dict get $first vds] 0] - 3.3) < 1e-9 && [lindex [dict get $first vds] 1] eq "xdut.xsecond.xp"
         && abs([lindex [dict get $second vds] 0] - 3.4) < 1e-9 && [lindex [dict get $second vds] 1] eq "xdut.xfirst.xp"}
 }
+case stress_block_of_diodes {
+    # a diode's gate and drain are one node, so its VGD stays at zero
+    set diode [lsearch -inline -index 0 [block_devices] xdut.xfirst.xp]
+    set blocks [stress::judge_blocks [list $diode] [list [block_row 0 0.5 3.2 0.3]]]
+    expr {[stress::describe vgd [dict get $blocks xdut.xfirst vgd]] eq "vgd 0.000 V in every device"
+        && [stress::describe vds [dict get $blocks xdut.xfirst vds]] eq "vds 0.400 V in xp at 0 ns (d 3.200 g 3.200 s 3.600)"}
+}
 case stress_block_missing_node_fails {
     fails { stress::judge_blocks [block_devices] [list [dict remove [block_row 0 0.5 3.2 0.3] v(xdut.mid)]] }
 }
