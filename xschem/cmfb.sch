@@ -110,14 +110,13 @@ N 3640 -640 3640 -800 {lab=vdd}
 N 3640 -600 3640 -580 {lab=vbpc}
 N 3640 -580 3680 -580 {lab=vbpc}
 N 3670 -640 4500 -640 {lab=vcmfb}
-N 3900 -800 3900 -750 {lab=vdd}
-N 3840 -720 3900 -720 {lab=vdd}
-N 3840 -800 3840 -720 {lab=vdd}
-N 3900 -690 3900 -660 {lab=draina}
-N 3900 -660 3900 -330 {lab=draina}
-N 3940 -720 3980 -720 {lab=draina}
-N 3980 -720 3980 -660 {lab=draina}
-N 3900 -660 3980 -660 {lab=draina}
+N 3900 -800 3900 -760 {lab=vdd}
+N 3900 -760 3900 -750 {lab=vdd}
+N 3860 -760 3900 -760 {lab=vdd}
+N 3860 -720 3860 -760 {lab=vdd}
+N 3900 -690 3900 -330 {lab=draina}
+N 3900 -720 3960 -720 {lab=vss}
+N 3960 -720 3960 -300 {lab=vss}
 N 3900 -270 3900 -210 {lab=folda}
 N 3900 -210 3900 -150 {lab=folda}
 N 3900 -90 3900 40 {lab=vss}
@@ -260,8 +259,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 3380 -600 0 0 {name=pb model=sg13_hv_pmos spicepr
 T {wide, gm/Id near 12} 3380 -555 0 1 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3640 -620 3 0 {name=clamp model=sg13_hv_pmos spiceprefix=X w=8u l=0.5u ng=2 m=1}
 T {limits vcmfb wind-up} 3680 -700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3920 -720 0 1 {name=da model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=4 m=1}
-T {four dq units, takes 1.3 V off cfa} 4000 -775 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 -720 0 0 {name=da model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=2 m=1}
+T {copy of casp, takes 1.3 V off cfa} 3990 -775 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3880 -300 0 0 {name=cfa model=sg13_hv_nmos spiceprefix=X w=24u l=0.5u ng=4 m=1}
 T {48 uA, density of cfb} 3980 -315 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3880 -120 0 0 {name=sfa model=sg13_hv_nmos spiceprefix=X w=28u l=1u ng=7 m=1}
