@@ -124,6 +124,25 @@ After the level shifter took its cascode bias from vdd, every deck at slow_cold 
 
 gate_stress_range at tt, -40 C and 3.6 V gave a VDS of 3.318 V on boost_n's clamp at a range change, and gate_stress 3.276 V. The clamp holds the booster's output, the NMOS cascode's gate, under vbpc + |Vtp|, about 3.3 V at 3.6 V and -40 C, and its drain sat on vss, so its VDS was the whole clamped voltage. The clamp now drains into the booster's input node, the cascode's source near 1 V, so that it still clamps the cascode's VGS and sees about 2.3 V; ota_amp was redrawn by its script, and DRC and LVS stay clean. The worst VDS is now 3.248 V, on cmfb's xcfa at slow_cold, -40 C, 3.6 V (`signoff sim signoff/inctia.toml gate_stress gate_stress_range --corner tt,slow_cold,fast_hot`).
 
+### cmfb's fold cascode held 3.25 V
+
+xcfa, the cascode on the side of cmfb's fold that drives nothing, had its drain on vdd. At slow_cold, -40 C and 3.6 V it held 3.218 V of VDS in DC and 3.248 V in gate_stress while it carried about 40 uA. Its drain now returns to vdd through da, a copy of the follower cascode casp (an NMOS with its gate and drain on vdd). At xcfa's 48 uA da drops 1.13 to 1.20 V at the three corners and up to 1.32 V under the overload at 3.6 V, so xcfa's drain sits near vcmfb, where xcfb's drain sits. At slow_cold (3.0 V) xcfa keeps 1.460 V of VDS, 1.330 V above VDSAT (`signoff sim signoff/inctia.toml op_report --corner slow_cold,fast_hot,tt --schematic`). A PMOS diode of four dq units took the same voltage off, but its drain node left the operating point at slow_cold, -40 C, 3.6 V unsolved without the node shunt: gmin and source stepping failed and ngspice fell back to the transient solution. With da the operating point solves by gmin stepping at the three corners at 3.6 V and both temperature ends, with or without the shunt (a copy of the configuration without rshunt, gate_stress only). No bias was changed, so the branch currents stay as they were (tia_supply was not run).
+
+The stress runs below are `signoff sim signoff/inctia.toml gate_stress gate_stress_range --corner slow_cold,fast_hot,tt --at vdd=3.6 --at temp=-40,85`, read from the block listing that scripts/stress.tcl prints for cmfb. Each figure is the larger of the two benches.
+
+| corner | temp (C) | largest VGS (V) | largest VGD (V) | largest VDS (V) | VDS of xcfa (V) |
+|---|---|---|---|---|---|
+| slow_cold | -40 | 1.796 (xclamp) | 2.497 (xfn) | 2.705 (xfn) | 1.993 |
+| slow_cold | 85 | 1.669 (xclamp) | 2.661 (xfn) | 2.768 (xfn) | 1.905 |
+| fast_hot | -40 | 1.901 (xclamp) | 2.338 (xfn) | 2.773 (xbp) | 2.107 |
+| fast_hot | 85 | 1.771 (xclamp) | 2.712 (xfn) | 2.825 (xbp) | 2.018 |
+| tt | -40 | 1.848 (xclamp) | 2.431 (xfn) | 2.722 (xbp) | 2.049 |
+| tt | 85 | 1.718 (xclamp) | 2.723 (xfn) | 2.811 (xfn) | 1.958 |
+
+Every cmfb device therefore keeps 0.47 V or more under the kit's 3.3 V. The largest VDS of the whole circuit in these runs is 3.119 V, on the level shifter's keeper bias device (fast_hot, 85 C, gate_stress_range), and at slow_cold it is 3.103 V, on boost_n's clamp.
+
+At tt the common-mode loop crosses over at 26.766 MHz with 77.383 degrees of phase margin (26.738 MHz and 77.361 degrees before), and 17.389 MHz with 81.352 degrees in the second range (17.378 MHz and 81.304 degrees). cm_step overshoots by 5.566 % (5.568 %), tia_overload settles in 30.396 ns and recovers in 51.55 ns as before, tia_ac gives 20.268 kOhm and 57.589 MHz as before, and tia_startup settles at once with 2.14 mV of common-mode error (2.05 mV). These are `signoff sim signoff/inctia.toml cm_loop cm_step tia_startup tia_ac tia_overload --corner tt`, before and after. Adding a device shifts the fixed-seed mismatch draws of every later device, so the 30 start-up samples are new draws: their final common-mode error spans -25.7 to 23.0 mV (sigma 12.7 mV), against -17.2 to 19.1 mV before, and every sample settles at once. The PMOS diode tried first gave the same spread to 0.1 mV, so da's own mismatch does not set it.
+
 ### The logic flow failed under a parallel make
 
 `make -j4` stopped the range controller's flow with "No rule to make target 2_1_floorplan.sdc": the stock flow's make inherited the parent's job server and ran its stages side by side. scripts/range_flow.tcl now clears MAKEFLAGS, MFLAGS and MAKELEVEL before it starts the flow, which keeps its own NUM_CORES, and `make -j4` builds the controller.
