@@ -22,6 +22,11 @@
 * supply and bias ramp
 .param ramp_end=1u
 
+* start-up cases: a short supply edge, and ibias late by 5 us
+.param startup_edge=10n
+.param bias_delay=5u
+.param bias_current=10u
+
 * steady photocurrent with the controller acting
 .param function_current=10u
 

@@ -160,6 +160,31 @@ proc measure::stays_within {times values tstart target band} {
     return [expr {$last - $tstart}]
 }
 
+# first time a trace reaches level, interpolated; it must start below the level
+proc measure::reaches {times values level} {
+    if {[lindex $values 0] >= $level} { error "measure: the trace starts at [lindex $values 0], not below $level" }
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set v [lindex $values $i]
+        if {$v >= $level} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set t1 [lindex $times $i]
+            set v0 [lindex $values [expr {$i - 1}]]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v - $v0)}]
+        }
+    }
+    error "measure: the trace never reaches $level"
+}
+
+# start-up from the later of supply and bias arrival to the time after which
+# the common mode stays within band of target; returns that start and the time
+proc measure::startup {times supply bias cm supply_level bias_level target band} {
+    set supply_up [measure::reaches $times $supply $supply_level]
+    set bias_up [measure::reaches $times $bias $bias_level]
+    set start [expr {max($supply_up, $bias_up)}]
+    return [list $start [measure::stays_within $times $cm $start $target $band]]
+}
+
 # value at x inside the segment from point i-1 to point i
 proc measure::inside {xs ys i x} {
     set xa [lindex $xs [expr {$i - 1}]]

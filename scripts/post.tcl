@@ -88,6 +88,21 @@ switch -- [lindex $argv 0] {
         figure cm_settle_us [expr {[measure::stays_within $times $cm [stimulus ramp_end] $vcm 0.05] * 1e6}]
         figure cm_final_mv [expr {([measure::mean $times $cm 9e-6 10e-6] - $vcm) * 1e3}]
     }
+    tia_startup_fast - tia_startup_late {
+        set bench [lindex $argv 0]
+        set rows [measure::table [data $bench.txt] 6]
+        lassign [measure::columns $rows 0 1] times supply
+        lassign [measure::columns $rows 2 3] times bias
+        lassign [measure::columns $rows 4 5] times cm
+
+        # The slow corner's supply ends exactly at 3.0 V and the bias source
+        # exactly at 10 uA, so each counts as arrived within 0.1 % of its level.
+        set supply_level [expr {0.999 * 3.0}]
+        set bias_level [expr {0.999 * [stimulus bias_current]}]
+        lassign [measure::startup $times $supply $bias $cm $supply_level $bias_level $vcm 0.05] start settle
+        figure start_us [expr {$start * 1e6}]
+        figure cm_settle_us [expr {$settle * 1e6}]
+    }
     tia_supply {
         set rows [measure::table [data tia_supply.txt] 10]
         foreach name {idd ota cmfb bias shifter} column {1 3 5 7 9} {

@@ -215,7 +215,7 @@ case decks_include_the_stimulus {
     # each deck whose figures post.tcl reads with stimulus times names the stimulus file
     set missing {}
     foreach deck {step_setup.spice step_setup_range2.spice tia_overload.sp tia_pulse.sp tia_pulse_range2.sp
-            tia_startup.sp tia_function.sp} {
+            tia_startup.sp tia_startup_fast.sp tia_startup_late.sp tia_function.sp} {
         set handle [open [file join $here .. benches $deck]]
         set text [read $handle]
         close $handle
@@ -287,6 +287,63 @@ case post_startup_from_ramp_end {
     regexp {cm_settle_us = (\S+)} $output -> settle
     regexp {cm_final_mv = (\S+)} $output -> final
     expr {[near $settle 1.5 0.01] eq "1" && [near $final 0.0 0.01] eq "1" ? 1 : "settle $settle us, final $final mV"}
+}
+
+# start-up cases: vdd and ibias each rise in 10 ns, and the common mode rises
+# from zero as a single pole that enters the 50 mV band a known time after the
+# later of the two edges; a reference taken from the earlier edge reads long
+proc startup_run {name bench supply_at bias_at settle {supply_final 3.0} {bias_final 10e-6}} {
+    set folder [file join [pwd] build tests $name]
+    file mkdir $folder
+    set start [expr {max($supply_at, $bias_at) + 10e-9}]
+    set tau [expr {$settle / log(1.5 / 0.05)}]
+    set text ""
+    for {set step 0} {$step <= 4000} {incr step} {
+        set t [expr {$step * 1e-9}]
+        set supply [expr {$supply_final * min(1.0, max(0.0, ($t - $supply_at) / 10e-9))}]
+        set bias [expr {$bias_final * min(1.0, max(0.0, ($t - $bias_at) / 10e-9))}]
+        set cm [expr {$t < $start ? 0.0 : 1.5 - 1.5 * exp(-($t - $start) / $tau)}]
+        append text [format " %.9e %.9e %.9e %.9e %.9e %.9e\n" $t $supply $t $bias $t $cm]
+    }
+    write_case [file join $folder $bench.txt] $text
+    return [post $bench $folder]
+}
+proc startup_figures {result} {
+    lassign $result status output
+    if {$status} { error "post failed: $output" }
+    if {![regexp {start_us = (\S+)} $output -> start] || ![regexp {cm_settle_us = (\S+)} $output -> settle]} {
+        error "post printed no start-up figures: $output"
+    }
+    return [list $start $settle]
+}
+case post_startup_bias_later {
+    lassign [startup_figures [startup_run startup_bias_later tia_startup_late 0 2e-6 0.5e-6]] start settle
+    expr {[near $start 2.00999 1e-4] eq "1" && [near $settle 0.5 0.002] eq "1" ? 1 : "start $start us, settle $settle us"}
+}
+case post_startup_supply_later {
+    lassign [startup_figures [startup_run startup_supply_later tia_startup_fast 1.5e-6 0 0.8e-6]] start settle
+    expr {[near $start 1.50999 1e-4] eq "1" && [near $settle 0.8 0.002] eq "1" ? 1 : "start $start us, settle $settle us"}
+}
+case post_startup_low_supply_fails {
+    lindex [startup_run startup_low_supply tia_startup_fast 0 0 0.5e-6 2.9] 0
+}
+case post_startup_negative_bias_fails {
+    lindex [startup_run startup_negative_bias tia_startup_late 0 1e-6 0.5e-6 3.0 -10e-6] 0
+}
+case post_startup_unsettled_fails {
+    lindex [startup_run startup_unsettled tia_startup_late 0 1e-6 5e-6] 0
+}
+case post_startup_missing_run_fails {
+    lindex [post tia_startup_late [file join $cases no_such_run]] 0
+}
+case post_startup_garbled_run_fails {
+    lindex [post tia_startup_fast [file join $cases garbled_startup]] 0
+}
+case reaches_interpolates {
+    near [measure::reaches {0 10e-9 20e-9} {0 3.3 3.3} 3.0] 9.0909e-9 1e-13
+}
+case reaches_from_above_fails {
+    fails { measure::reaches {0 1 2} {3.3 3.3 3.3} 3.0 }
 }
 case post_overload_from_its_times {
     # the 10 uA step at 500 ns settles in 6.908 tau; the common mode, low by 0.3 V

@@ -88,6 +88,8 @@ Every figure below is simulated by `signoff run signoff/inctia.toml` at the corn
 | cm_phase_margin | >= 45 | deg | 77.36 | 80.17 | 75.95 |  | met |
 | cm_phase_margin_range2 | >= 45 | deg | 81.3 | 82.85 | 79.02 |  | met |
 | startup_cm_mismatch | <= 2 | us |  |  |  | 0 (worst of 30 samples at tt) | met |
+| startup_cm_fast_ramp | <= 2 | us | 0.1458 | 0.1506 | 0.1469 |  | met |
+| startup_cm_late_bias | <= 2 | us | 0.1379 | 0.07362 | 0.1483 |  | met |
 | transimpedance_slow_hot | 16 to 24 | kOhm |  |  |  | 27.4 (slow_cold temp=85) | **missed**, open |
 | bandwidth_slow_hot | >= 40 | MHz |  |  |  | 40.05 (slow_cold temp=85) | met |
 | step_settling_slow_hot | <= 60 | ns |  |  |  | 30.62 (slow_cold temp=85) | met |
