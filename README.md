@@ -42,6 +42,37 @@ The leaf schematics are drawn by hand in xschem, with the reason for each size b
 
 ![ota_amp layout](doc/plots/ota_amp_layout.png)
 
+## Building and testing
+
+You need the chip tools that this machine image provides: ngspice, xschem, Magic, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock flow under $FLOW_HOME, Tcl, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+
+Run these two commands as root from the repository's root. The first installs the Debian packages and then runs the main job, `make`, which netlists the schematics, draws ota_amp, builds the controller and the model, and runs the 64-bit photocurrent pulse train at tt. The second runs the tests that CI runs.
+
+```
+apt-get update && apt-get install -y make tcl tcllib gnuplot-nox && make
+make test      # measurement and layout-rule tests, then signoff run on every configuration
+```
+
+The benches read what `make` builds, so run it before your first `signoff sim`, which otherwise stops on missing netlists. After that, `signoff sim signoff/inctia.toml BENCH --corner tt` runs one bench at one corner while you design, and `make netlists` writes the netlists again after you change a schematic. gnuplot-nox is gnuplot without X, which is all that `make plots` needs.
+
+`.ci/run` installs the same packages and calls `make test`. Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws ota_amp in Magic (build/layout/ota_amp.gds) and writes the netlist that LVS compares it with |
+| `make logic-netlist` | runs the range controller through the stock OpenROAD flow and converts its netlist to the kit's standard cells for ngspice (build/logic/range_ctrl.spice) |
+| `make model` | compiles the behavioural model with OpenVAF (build/model/inctia.osdi) |
+| `make records` | PRBS15 records of 32767 bits on the model in both ranges at the three corners, outside CI (build/records/records.txt) |
+| `make layout-rules` | the project's own check of LU.b and the wide-line spacing rules on the layout |
+| `make opreport CORNER=tt` | VDS - VDSAT and VGS of every MOS device after a settled transient, on the schematic |
+| `make crossings` | the shortest bench of each block at the crossings of process, passives, supply and temperature (crossings/crossings.toml, outside CI) |
+| `make step-tolerance` | tia_step at reltol 1e-5 and 1e-4, with the CPU time of each |
+| `make rsil-noise` | one rsil strip in .noise against 4kT/R |
+| `make results` | writes the results table below from the last signoff run |
+| `make plots` | the datasheet's curves (needs gnuplot) and the layout picture (KLayout) |
+
+The layout picture is drawn by scripts/layout_plot.py, the one script that is not Tcl, because KLayout runs its scripts in Python or Ruby.
+
 ## Results
 
 Every figure below is simulated by `signoff run signoff/inctia.toml` at the corners named in the column heads: tt is tt, 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C with wcs passives; fast_hot is ff, 3.6 V, 85 C with bcs passives. Each bench simulates ota_amp from its extracted layout (Magic extraction with wiring capacitance) and cmfb, bias, the feedback networks, the range switches and the level shifter from their schematics with estimated wire loads. signoff marks such a figure "on the schematic", because those blocks have no layout yet. The model rows come from model_ac, which simulates the blocks at each corner and compares the Verilog-A model with the transistors. The logic rows come from Icarus (range_logic) and from the stock OpenROAD flow (range_flow), and repeat in every corner column because neither depends on the analog corner. The range rows come from tia_function, which runs the controller's routed netlist on the kit's standard-cell transistors with the whole amplifier. The other column holds the crossings that temperature or supply reach from a named corner, the typical sheet at both temperature ends, and the mismatch samples. The offset is untrimmed, a sigma over 30 fixed-seed mismatch samples. Every missed row is listed in signoff/pending.
@@ -130,8 +161,6 @@ Every figure below is simulated by `signoff run signoff/inctia.toml` at the corn
 | ota_amp | SIGNOFF OPEN |
 <!-- end of results -->
 
-The main job, `make`, runs the 64-bit photocurrent pulse train at tt.
-
 ## Ports of tia
 
 | port | direction | description |
@@ -146,35 +175,6 @@ The main job, `make`, runs the 64-bit photocurrent pulse train at tt.
 | rst_n | input | asynchronous reset, active low |
 | range_sel | input | asynchronous range request, 1 for the second range |
 | data_valid | output | high when the output has settled in the present range |
-
-## Building and testing
-
-You need the chip tools that this machine image provides: ngspice, xschem, Magic, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock flow under $FLOW_HOME, Tcl, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
-
-```
-make           # netlist the schematics, draw ota_amp, build the controller and the model, and run the pulse train at tt
-make test      # the tests that CI runs: measurement and layout-rule tests, then signoff run on every configuration
-```
-
-`.ci/run` installs the Debian packages it needs and calls `make test`. Other targets:
-
-| target | what it does |
-|---|---|
-| `make layout` | draws ota_amp in Magic (build/layout/ota_amp.gds) and writes the netlist that LVS compares it with |
-| `make logic-netlist` | runs the range controller through the stock OpenROAD flow and converts its netlist to the kit's standard cells for ngspice (build/logic/range_ctrl.spice) |
-| `make model` | compiles the behavioural model with OpenVAF (build/model/inctia.osdi) |
-| `make records` | PRBS15 records of 32767 bits on the model in both ranges at the three corners, outside CI (build/records/records.txt) |
-| `make layout-rules` | the project's own check of LU.b and the wide-line spacing rules on the layout |
-| `make opreport CORNER=tt` | VDS - VDSAT and VGS of every MOS device after a settled transient, on the schematic |
-| `make crossings` | the shortest bench of each block at the crossings of process, passives, supply and temperature (crossings/crossings.toml, outside CI) |
-| `make step-tolerance` | tia_step at reltol 1e-5 and 1e-4, with the CPU time of each |
-| `make rsil-noise` | one rsil strip in .noise against 4kT/R |
-| `make results` | writes the table above from the last signoff run |
-| `make plots` | the datasheet's curves (needs gnuplot) and the layout picture (KLayout) |
-
-The layout picture is drawn by scripts/layout_plot.py, the one script that is not Tcl, because KLayout runs its scripts in Python or Ruby.
-
-While you design, `signoff sim signoff/inctia.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Documents
 
