@@ -47,6 +47,20 @@ switch -- [lindex $argv 0] {
         figure in_rms_na [expr {[measure::integrate_rms $freqs $density 1e3 40e6] * 1e9}]
         figure in_10mhz_pa [expr {[measure::at $freqs $density 10e6] * 1e12}]
     }
+    tia_noise_band {
+        set rows [measure::table [data tia_noise_band.txt] 4]
+        lassign [measure::columns $rows 0 1] freqs input
+        lassign [measure::columns $rows 2 3] freqs output
+        set zt [expr {[measure::at $freqs $output 1e6] / [measure::at $freqs $input 1e6]}]
+        figure zt_1mhz_kohm [expr {$zt / 1e3}]
+        figure in_rms_40mhz_na [expr {[measure::integrate_rms $freqs $input 1e3 40e6] * 1e9}]
+        figure in_rms_1ghz_na [expr {[measure::integrate_rms $freqs $input 1e3 1e9] * 1e9}]
+        figure out_rms_40mhz_uv [expr {[measure::integrate_rms $freqs $output 1e3 40e6] * 1e6}]
+        figure out_rms_1ghz_uv [expr {[measure::integrate_rms $freqs $output 1e3 1e9] * 1e6}]
+
+        # whole-band output noise over the 1 MHz transimpedance, as an input current
+        figure out_1ghz_as_input_na [expr {[measure::integrate_rms $freqs $output 1e3 1e9] / $zt * 1e9}]
+    }
     ota_gain {
         lassign [wave ota_gain.txt] freqs gain
         figure a0_db [expr {20 * log10([measure::at $freqs $gain 10])}]

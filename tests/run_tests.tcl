@@ -345,6 +345,37 @@ case reaches_interpolates {
 case reaches_from_above_fails {
     fails { measure::reaches {0 1 2} {3.3 3.3 3.3} 3.0 }
 }
+
+# whole-band noise: flat densities of 1 pA/rtHz at the input and 20 nV/rtHz at
+# the output give sqrt(bandwidth) times each, and 20 kOhm between them
+proc noise_band_run {name columns} {
+    set folder [file join [pwd] build tests $name]
+    file mkdir $folder
+    set text ""
+    foreach f [log_grid 1e3 1e9 40] {
+        set row [format " %.9e %.9e" $f 1e-12]
+        if {$columns == 4} { append row [format " %.9e %.9e" $f 20e-9] }
+        append text $row\n
+    }
+    write_case [file join $folder tia_noise_band.txt] $text
+    return [post tia_noise_band $folder]
+}
+case post_noise_band_known_answer {
+    lassign [noise_band_run noise_band 4] status output
+    if {$status} { return "post failed: $output" }
+    foreach name {zt_1mhz_kohm in_rms_40mhz_na in_rms_1ghz_na out_rms_40mhz_uv out_rms_1ghz_uv out_1ghz_as_input_na} {
+        if {![regexp "$name = (\\S+)" $output -> $name]} { return "no $name in: $output" }
+    }
+    expr {[near $zt_1mhz_kohm 20.0 1e-3] == 1 && [near $in_rms_40mhz_na 6.3245 1e-3] == 1
+        && [near $in_rms_1ghz_na 31.623 1e-2] == 1 && [near $out_rms_40mhz_uv 126.49 1e-2] == 1
+        && [near $out_rms_1ghz_uv 632.45 0.1] == 1 && [near $out_1ghz_as_input_na 31.623 1e-2] == 1}
+}
+case post_noise_band_no_output_fails {
+    lindex [noise_band_run noise_band_short 2] 0
+}
+case post_noise_band_missing_run_fails {
+    lindex [post tia_noise_band [file join $cases no_such_run]] 0
+}
 case post_overload_from_its_times {
     # the 10 uA step at 500 ns settles in 6.908 tau; the common mode, low by 0.3 V
     # at the pulse's end (301 ns), enters its band 2 us later

@@ -53,12 +53,15 @@ Every figure below comes from `signoff run --release signoff/inctia.toml` after 
 | -3 dB bandwidth (MHz) | 57.6 | 58.4 | 60.5 | 40 or more |
 | input current noise, 1 kHz to 40 MHz (nA rms) | 6.85 | 6.23 | 7.53 | 12 or less |
 | input current noise at 10 MHz (pA/rtHz) | 0.97 | | | 1.1 or less (stretch) |
+| differential output noise, 1 kHz to 1 GHz (uV rms) | 258 | 217 | 295 | none, see Noise |
 | OTA open-loop DC gain (dB) | 122.7 | 124.5 | 119.0 | 90 or more |
 | step overshoot, 10 uA (%) | 5.2 | 3.4 | 8.2 | 15 or less |
 | settling to 0.1 % (ns) | 30.4 | 26.9 | 31.2 | 60 or less |
 | 10 uA pulse train, scale (kOhm) | 20.27 | 18.32 | 20.55 | 16 to 24 |
 | 10 uA pulse train, worst bit error (%) | 0.0005 | 0.0001 | 0.0032 | 1 or less |
 | output common mode settled after the supply ramp (us) | 0 | 0 | 0 | 2 or less |
+| output common mode settled after a 10 ns supply ramp (us) | 0.146 | 0.151 | 0.147 | 2 or less |
+| output common mode settled after ibias arrives 5 us late (us) | 0.138 | 0.074 | 0.148 | 2 or less |
 | supply current (mA) | 0.722 | 0.695 | 0.744 | 3 or less at tt |
 | OTA current, tail and boosters (mA) | 0.440 | 0.420 | 0.455 | |
 | output offset, sigma of 30 mismatch samples (mV) | 1.34 | | | 6 or less (stretch) |
@@ -66,7 +69,9 @@ Every figure below comes from `signoff run --release signoff/inctia.toml` after 
 | output common mode back within 50 mV after the overload (us) | 0.052 | 0.047 | 0.037 | 2 or less |
 | common-mode loop phase margin (degrees) | 77.4 | 80.2 | 76.0 | 45 or more |
 
-Offset is untrimmed. The common-mode loop crosses over at 26.7 MHz at tt (25.9 to 26.9 MHz over the three corners, cm_loop by Tian's method with the loop broken at the probe between cmfb and the loads). Over 30 mismatch samples at tt the output common mode settles within 50 mV of 1.5 V in every sample. Each booster loop overshoots by 3.5 % or less after a step on its reference, and the common mode by 7.0 % or less after a 20 mV step on vcm.
+Offset is untrimmed. The common-mode loop crosses over at 26.7 MHz at tt (25.9 to 26.9 MHz over the three corners, cm_loop by Tian's method with the loop broken at the probe between cmfb and the loads). Over 30 mismatch samples at tt the output common mode settles within 50 mV of 1.5 V in every sample.
+
+The supply-ramp row times the common mode from the end of a 1 us ramp of vdd and ibias together, and it reads 0 us because the loop has settled before the ramp ends. The two rows below it are timed from the later of vdd reaching 3.0 V and ibias reaching 10 uA, to the time after which the common mode stays within 50 mV of 1.5 V. In the first, vdd and ibias rise together in 10 ns (tia_startup_fast). In the second, vdd rises in 10 ns and ibias follows 5 us later (tia_startup_late). These two rows and the whole-band output noise were run with `signoff sim signoff/inctia.toml BENCH --corner CORNER` at each corner on the netlists of the release run, not in the release run itself. Each booster loop overshoots by 3.5 % or less after a step on its reference, and the common mode by 7.0 % or less after a 20 mV step on vcm.
 
 At tt, cmfb draws 0.210 mA, bias 0.060 mA, the level shifter 0.94 uA beside the OTA's 0.440 mA; the remaining 0.010 mA is the bench's 10 uA on ibias, which the supply current includes (tia_supply).
 
@@ -122,6 +127,10 @@ The three crossings that temperature reaches from a named corner are also rows o
 ## Noise
 
 At tt the input-referred noise is 6.85 nA rms from 1 kHz to 40 MHz at a supply current of 0.722 mA, or 4.94 nA rms times mA (release run, tia_noise and tia_supply). Before the core was re-biased it was 6.78 nA rms at 1.503 mA, or 10.2 nA rms times mA, on the earlier circuit with its extracted ota_amp (the noise as this datasheet gave it then, and the current from tia_supply at tt run again on that circuit). The re-bias moved the input pair from gm/Id near 8.7 into moderate inversion near 17, so the pair's gm fell by 13 % (3.31 to 2.88 mS, model_ac) on less than half of its current, while the feedback resistors, which give most of the noise, stayed.
+
+The noise row integrates from 1 kHz to 40 MHz, below the bandwidth of 57.6 MHz, so it holds only when the next stage limits its band to 40 MHz, and yours must do so. Without that limit the next stage also sees the output noise above 40 MHz, up to where the OTA's gain is gone. From 1 kHz to 1 GHz the differential output carries 258 uV rms at tt, 217 uV at slow_cold and 295 uV at fast_hot, against 136, 111 and 156 uV rms from 1 kHz to 40 MHz. Divided by the transimpedance at 1 MHz, the whole band gives 12.7, 11.8 and 14.4 nA rms of input current, more than the 12 nA of the noise row at tt and fast_hot. The input-referred density itself rises above the bandwidth as the gain falls, so its integral to 1 GHz (307 nA rms at tt) tells you nothing about the output.
+
+These figures come from the tia_noise_band bench, the circuit of tia_noise with a .noise analysis from 1 kHz to 1 GHz that writes the input-referred and the output spectra, run by `signoff sim signoff/inctia.toml tia_noise_band --corner tt,slow_cold,fast_hot` (extracted ota_amp, the other blocks on the schematic). Its input-referred noise from 1 kHz to 40 MHz equals tia_noise's at each corner. The bench prints its figures, and no row judges them.
 
 The shares below come from the noise_shares bench (`signoff sim signoff/inctia.toml noise_shares` at each corner, extracted ota_amp), which prints the integrated input-referred noise of every device (noise2 plot of ngspice) grouped by block. Groups add in power. The photodiodes' 50 Ohm series resistors belong to the bench, not to inctia. The column "before" is the same bench at tt on the earlier circuit, as this datasheet gave it then.
 
