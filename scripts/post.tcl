@@ -47,6 +47,20 @@ switch -- [lindex $argv 0] {
         figure in_rms_na [expr {[measure::integrate_rms $freqs $density 1e3 40e6] * 1e9}]
         figure in_10mhz_pa [expr {[measure::at $freqs $density 10e6] * 1e12}]
     }
+    tia_noise_band {
+        set rows [measure::table [data tia_noise_band.txt] 4]
+        lassign [measure::columns $rows 0 1] freqs input
+        lassign [measure::columns $rows 2 3] freqs output
+        set zt [expr {[measure::at $freqs $output 1e6] / [measure::at $freqs $input 1e6]}]
+        figure zt_1mhz_kohm [expr {$zt / 1e3}]
+        figure in_rms_40mhz_na [expr {[measure::integrate_rms $freqs $input 1e3 40e6] * 1e9}]
+        figure in_rms_1ghz_na [expr {[measure::integrate_rms $freqs $input 1e3 1e9] * 1e9}]
+        figure out_rms_40mhz_uv [expr {[measure::integrate_rms $freqs $output 1e3 40e6] * 1e6}]
+        figure out_rms_1ghz_uv [expr {[measure::integrate_rms $freqs $output 1e3 1e9] * 1e6}]
+
+        # whole-band output noise over the 1 MHz transimpedance, as an input current
+        figure out_1ghz_as_input_na [expr {[measure::integrate_rms $freqs $output 1e3 1e9] / $zt * 1e9}]
+    }
     ota_gain {
         lassign [wave ota_gain.txt] freqs gain
         figure a0_db [expr {20 * log10([measure::at $freqs $gain 10])}]
@@ -101,6 +115,21 @@ switch -- [lindex $argv 0] {
         lassign [wave tia_startup.txt] times cm
         figure cm_settle_us [expr {[measure::stays_within $times $cm [stimulus ramp_end] $vcm 0.05] * 1e6}]
         figure cm_final_mv [expr {([measure::mean $times $cm 9e-6 10e-6] - $vcm) * 1e3}]
+    }
+    tia_startup_fast - tia_startup_late {
+        set bench [lindex $argv 0]
+        set rows [measure::table [data $bench.txt] 6]
+        lassign [measure::columns $rows 0 1] times supply
+        lassign [measure::columns $rows 2 3] times bias
+        lassign [measure::columns $rows 4 5] times cm
+
+        # The slow corner's supply ends exactly at 3.0 V and the bias source
+        # exactly at 10 uA, so each counts as arrived within 0.1 % of its level.
+        set supply_level [expr {0.999 * 3.0}]
+        set bias_level [expr {0.999 * [stimulus bias_current]}]
+        lassign [measure::startup $times $supply $bias $cm $supply_level $bias_level $vcm 0.05] start settle
+        figure start_us [expr {$start * 1e6}]
+        figure cm_settle_us [expr {$settle * 1e6}]
     }
     tia_supply {
         set rows [measure::table [data tia_supply.txt] 10]
