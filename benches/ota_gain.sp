@@ -10,10 +10,14 @@ vvddl vddl 0 {vddl}
 vrange range 0 0
 xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend
 
-* No photocurrent flows, so at 10 Hz no current flows in Rf either, and the
-* test voltage between each output and its feedback appears whole between the
-* OTA's inputs and outputs: V(outp, outn) over V(inp, inn) is the open-loop
-* gain at the closed loop's operating point.
+* Each test source pushes a current into one input and takes the same current
+* out of the output that feeds that input through Rf (outn to inp, outp to inn),
+* so the OTA's outputs deliver none and V(outp, outn) over V(inp, inn) is the
+* open-loop gain at the closed loop's operating point. A plain photocurrent
+* would read gm Rf instead. At 10 Hz the photodiode's 1 pF and Cf carry nothing.
+itest_p outn pdp dc 0 ac 1
+itest_n outp pdn dc 0 ac 1 180
+
 .control
 set num_threads=1
 op
@@ -23,9 +27,6 @@ echo "output_cm_v = $&cm"
 * A second operating-point solve that starts from the first one can fail,
 * so the ac analysis starts from a fresh circuit.
 reset
-alter @v.xfe.xdut.vprobe_outn[acmag] = 0.5
-alter @v.xfe.xdut.vprobe_outp[acmag] = 0.5
-alter @v.xfe.xdut.vprobe_outp[acphase] = 180
 ac lin 3 9 11
 let gain = mag((v(outp) - v(outn)) / (v(xfe.inp) - v(xfe.inn)))
 wrdata ota_gain.txt gain

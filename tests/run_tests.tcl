@@ -314,7 +314,7 @@ case post_garbled_run_fails {
     lindex [post tia_ac [file join $cases garbled_run]] 0
 }
 
-# the ota_gain method must read a known amplifier's gain, not gm times Rf
+# the ota_gain method must read a known amplifier's gain from the ports, not gm times Rf
 proc project_file {path} {
     set handle [open [file join $::here .. $path]]
     set text [read $handle]
@@ -348,6 +348,10 @@ case ota_gain_method_80db {
 }
 case ota_gain_method_60db {
     near [ota_gain_with 1e3] 60.0 0.1
+}
+case ota_gain_method_40db {
+    # ro is 30 kOhm here, about 3 Rf, so a current that the outputs delivered would show
+    near [ota_gain_with 1e2] 40.0 0.1
 }
 
 # the operating-point report must pick the core device with the least headroom
