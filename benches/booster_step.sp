@@ -1,6 +1,6 @@
 * booster_step: each booster loop's response to a 5 mV step on its reference
 
-.include benches/frontend.spice
+.include benches/probed.spice
 .include benches/stimulus.spice
 .option reltol=1e-5 method=gear
 .csparam booster_start={step_start} booster_edge={step_edge}
@@ -11,7 +11,7 @@ ibias vdd ibias 10u
 ribias vdd ibias 10meg
 vvddl vddl 0 {vddl}
 vrange range 0 0
-xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend
+xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend_probed
 
 * Step one booster's reference probe at a time and read the cascode source it
 * holds. Each run starts from a fresh circuit, because a second operating-point

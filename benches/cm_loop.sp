@@ -1,6 +1,6 @@
 * cm_loop: common-mode loop gain by Tian's method at the probe between cmfb and the loads
 
-.include benches/frontend.spice
+.include benches/probed.spice
 .param range_on=0
 
 vdd vdd 0 {vdd}
@@ -9,7 +9,7 @@ ibias vdd ibias 10u
 ribias vdd ibias 10meg
 vvddl vddl 0 {vddl}
 vrange range 0 {range_on * vddl}
-xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend
+xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend_probed
 
 .control
 set num_threads=1

@@ -11,6 +11,10 @@ cpd_n pdn vss 1p
 rpd_p pdp inp 50
 rpd_n pdn inn 50
 
+* estimated wire loads of the summing nodes, until tia_amp is drawn
+xcw_inp inp vss cparasitic c=20f
+xcw_inn inn vss cparasitic c=20f
+
 * reference pin through its source impedance
 rvcm vcmpin vcm 1k
 

@@ -7,4 +7,8 @@ xota vdd vss gatep gaten outp outn vcm ibias amplifier
 rvcm vcmpin vcm 1k
 ibias vdd ibias 10u
 ribias vdd ibias 10meg
+
+* estimated wire loads of the summing nodes, as in the front end
+xcw_gatep gatep vss cparasitic c=20f
+xcw_gaten gaten vss cparasitic c=20f
 .ends

@@ -1,6 +1,6 @@
 * tia_supply: idle supply current and each block's share, from a transient
 
-.include benches/frontend.spice
+.include benches/probed.spice
 .include benches/stimulus.spice
 .option method=gear reltol=1e-4
 
@@ -10,7 +10,7 @@ ibias vdd ibias 10u
 ribias vdd ibias 10meg
 vvddl vddl 0 {vddl}
 vrange range 0 0
-xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend
+xfe vdd 0 pdp pdn outp outn vcmpin ibias vddl range frontend_probed
 iph pdn pdp dc 0
 
 .control

@@ -26,47 +26,20 @@ xswitch branch gate vss in range_switch
 * amplifier: ota_amp with its common-mode loop and bias, the fully differential
 * OTA that the feedback wraps
 .subckt amplifier vdd vss inp inn outp outn vcm ibias
-xamp vdd_ota vss inp inn outp outn ibias vbp vbnc vbpc vcmfb vrefn_p vrefn_n vrefp_p vrefp_n ota_amp
-xcmfb vdd_cmfb vss outp outn vcm vcmfb_drive ibias vbp vbnc vbpc cmfb
-xbias vdd_bias vss ibias vcm vbnc vbp vbpc vrefn vrefp bias
-
-* supply probes, zero in normal use; the supply bench reads each block's current
-vsupply_ota vdd vdd_ota dc 0
-vsupply_cmfb vdd vdd_cmfb dc 0
-vsupply_bias vdd vdd_bias dc 0
-
-* Loop probes, zero in normal use. Loop benches drive them through alter to
-* break a loop without moving its operating point.
-* common-mode loop, cmfb to the loads, Tian probe
-vprobe_cm vcmfb vcmfb_drive dc 0
-iprobe_cm vss vcmfb dc 0
-* booster references, one a booster
-vprobe_ncas_p vrefn_p vrefn dc 0
-vprobe_ncas_n vrefn_n vrefn dc 0
-vprobe_pcas_p vrefp_p vrefp dc 0
-vprobe_pcas_n vrefp_n vrefp dc 0
-
-* wire loads, input summing nodes
-xcw_inp inp vss cparasitic c=20f
-xcw_inn inn vss cparasitic c=20f
+xamp vdd vss inp inn outp outn ibias vbp vbnc vbpc vcmfb vrefn vrefn vrefp vrefp ota_amp
+xcmfb vdd vss outp outn vcm vcmfb ibias vbp vbnc vbpc cmfb
+xbias vdd vss ibias vcm vbnc vbp vbpc vrefn vrefp bias
 .ends
 
 .subckt tia_amp vdd vss inp inn outp outn vcm ibias vddl range
 xota vdd vss inp inn outp outn vcm ibias amplifier
 
-* output to feedback probes, zero in normal use; the OTA gain bench drives them
-vprobe_outp outp fb_outp dc 0
-vprobe_outn outn fb_outn dc 0
-
 * feedback, outn to inp and outp to inn
-xfb_p fb_outn inp vss feedback
-xfb_n fb_outp inn vss feedback
+xfb_p outn inp vss feedback
+xfb_n outp inn vss feedback
 
 * second range, outn to inp and outp to inn
-xfb2_p fb_outn inp range_gate vss feedback_range
-xfb2_n fb_outp inn range_gate vss feedback_range
-xshift vdd_shift vss vddl range range_gate level_shifter
-
-* supply probe of the level shifter, zero in normal use
-vsupply_shift vdd vdd_shift dc 0
+xfb2_p outn inp range_gate vss feedback_range
+xfb2_n outp inn range_gate vss feedback_range
+xshift vdd vss vddl range range_gate level_shifter
 .ends
