@@ -146,6 +146,7 @@ unit: | kit tool-openvaf tool-ngspice
 	tclsh tests/logic_tests.tcl
 	tclsh tests/model_tests.tcl
 	tclsh tests/loop_tests.tcl
+	tclsh tests/probed_tests.tcl
 	tclsh tests/build_tests.tcl
 
 # every configuration, then the bench times, the README check and the open items
