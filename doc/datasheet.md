@@ -8,7 +8,7 @@ The amplifier is a telescopic cascode OTA with gain-boosted NMOS and PMOS cascod
 
 In the second range a branch of about 3.8 kOhm of rppd with a 0.74 pF cap_cmim shunt is switched in parallel with each feedback network. The branch is rppd rather than rsil because it sets most of the parallel resistance, and rppd's small temperature coefficient keeps the second range inside its window on the typical sheet at both temperature ends. The switch is an sg13_hv NMOS (40/0.6 um) at the summing-node end of the branch, so it sits at vcm in both halves and has the same on-resistance on both sides. A level shifter with a cascoded latch and driver raises the controller's range output to a gate swing from vss to vdd. Its cascodes are biased from vdd alone, so no device sees more than 3.3 V at a 3.6 V supply whatever vddl is, and while vddl is absent it holds the switch off, so the amplifier comes up in the first range. Keepers of about 10 nA hold each of its nodes that the latch would otherwise leave to leakage. It draws 0.36 to 1.9 uA from vdd (tia_supply at slow_cold and fast_hot in the same release run) and only leakage from vddl.
 
-tia_amp holds zero-volt probes that carry no current in normal use: one between each output and its feedback network, a voltage and a current probe between cmfb and the loads it drives, one on each booster reference, and one on the supply of ota_amp, cmfb, bias and the level shifter. The benches drive them to read the OTA's open-loop gain, the common-mode loop gain by Tian's method and each booster's step response with every loop in place, and read each block's supply current. A top-level netlist can leave them as they are.
+tia_amp holds devices only, with no probe, ammeter or wire load, so a top-level netlist uses it as it is and its layout can be compared with it by LVS. The benches that open a loop or read a block's supply current run on a copy of the same level with zero-volt probes added, which `make unit` compares with tia_amp instance by instance. The OTA's open-loop gain is read at the ports: a 10 Hz current is driven into each input and drawn out of the opposite output, so that the outputs deliver none, and V(outp, outn) over V(inp, inn) is the gain.
 
 | port | direction | description |
 |---|---|---|

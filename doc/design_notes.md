@@ -112,6 +112,40 @@ tia_ac_range2 at tt and 85 C stopped with "Transient op failed" in the ac analys
 
 ota_gain, cm_loop and booster_step each rebuilt tia_amp from ota_amp, cmfb, bias and the feedback, and none had the second-range branch, so cm_loop gave 22.81 MHz and 87.6 degrees where the product, with the branch present and off, gives about 22 MHz and 88 degrees. tia_amp now holds zero-volt probes: one between each output and its feedback, a Tian probe (a voltage source and a current source) between cmfb and the loads it drives, one on each booster reference, and one on the supply of each block. The benches instantiate the product through the front end and drive a probe with `alter`, so a loop is opened only where the product has its probe and the operating point stays that of the closed loop. At tt before the re-bias, ota_gain gave 120.81 dB as before, booster_step the same overshoots to four digits, and cm_loop 22.41 MHz and 88.15 degrees in the first range and 11.45 MHz and 93.2 degrees in the second (`signoff sim signoff/inctia.toml BENCH --corner tt`). Tian's return ratio is computed in scripts/loop.tcl from the probe's two runs, and tests/loop_tests.tcl holds it to loops of known gain. A first version of the deck named its probe readings a, b, c and d, and ngspice wrote the vector c with one row, so the deck now uses longer names.
 
+### Probes inside the macro
+
+tia_amp will be drawn and compared by LVS, and signoff replaces a drawn cell by its extraction, which has no sources. The probes, supply ammeters and summing-node wire loads inside tia_amp would have been lost in the extraction and rejected by LVS, so tia_amp now holds the leaves and nothing else. The two 20 fF wire loads on inp and inn moved into the front end of the benches as estimates for the macro that is not drawn yet, and model_ota carries the same two, so model_ac fits the same input capacitance.
+
+cm_loop, booster_step and tia_supply run on benches/probed.spice. It rebuilds the front end, tia_amp and its amplifier level from the product's own leaves under the same instance names and adds the probes, so the benches keep their vector paths. tests/probed_tests.tcl (in `make unit`) removes every source of the copy, joins the nodes of each zero-volt probe and fails on any difference from spice/tia_amp.spice and benches/frontend.spice in an instance, a connection or a parameter. When you change tia_amp or the front end, change the copy in the same commit. Every other bench instantiates tia_amp itself.
+
+ota_gain now reads A0 at the ports. A 10 Hz current is driven into each input through its photodiode resistor and drawn out of the output that feeds that input through Rf (outn for inp, outp for inn, the second in opposite phase), so the OTA's outputs deliver none and V(outp, outn) over V(inp, inn) is A0. Both methods were run on the same circuit, with the probes still in tia_amp and ota_amp extracted (`signoff sim signoff/inctia.toml ota_gain --corner CORNER`):
+
+| corner | probe method (dB) | port method (dB) | difference (dB) |
+|---|---|---|---|
+| tt | 122.692 | 122.632 | -0.060 |
+| slow_cold | 124.466 | 124.398 | -0.068 |
+| fast_hot | 119.014 | 118.971 | -0.043 |
+
+Without the probes the port method gives 122.636 dB at tt, 124.403 dB at slow_cold and 118.974 dB at fast_hot. The ota_gain test in tests/run_tests.tcl runs the deck around ideal amplifiers of 40, 60 and 80 dB and reads each within 0.1 dB. The 40 dB case has an output resistance of about 3 Rf, so a drive that let the outputs carry the test current would read 17 dB low.
+
+The other benches were run before and after on the same build (`signoff sim`, op_report with `--schematic`). tia_ac, gate_stress and op_report gave the same figures to every printed digit at tt and slow_cold, and noise_shares and model_ac did at tt. The loop and supply benches moved only in the last digit:
+
+| bench | figure | tt before | tt after | slow_cold before | slow_cold after |
+|---|---|---|---|---|---|
+| tia_supply | idd_ma | 0.72156 | 0.72156 | 0.69453 | 0.69453 |
+| tia_supply | ota_ma | 0.43986 | 0.43986 | 0.42016 | 0.42016 |
+| tia_supply | cmfb_ma | 0.21006 | 0.21006 | 0.20386 | 0.20386 |
+| tia_supply | bias_ma | 0.060459 | 0.060459 | 0.059944 | 0.059944 |
+| tia_supply | shifter_ua | 0.94021 | 0.94021 | 0.35857 | 0.35835 |
+| cm_loop | phase_margin_deg | 77.361 | 77.361 | 80.172 | 80.173 |
+| cm_loop | range2_phase_margin_deg | 81.304 | 81.304 | 82.848 | 82.848 |
+| booster_step | ncas_p_overshoot_pct | 1.5714 | 1.5712 | 0.19593 | 0.19593 |
+| booster_step | ncas_n_overshoot_pct | 0.39202 | 0.39195 | 0.046141 | 0.046141 |
+| booster_step | pcas_p_overshoot_pct | 2.1696 | 2.1696 | 3.4776 | 3.4777 |
+| booster_step | pcas_n_overshoot_pct | 0.00053629 | 0.00053629 | 0.29522 | 0.29551 |
+
+The benches were not run at fast_hot after the change, except ota_gain.
+
 ### A stale compiled model in the model tests
 
 After the model gained its range instance parameter, two model test cases failed with "unknown parameter (range)". The tests compiled the model into their scratch folder only when no compiled file was there, so they ran a model built from an older source. The tests now compile the model once in every run.
