@@ -89,7 +89,7 @@ proc probed::element {words} {
     return [list $name $nets $model $params]
 }
 
-# net of a class after the probes are shorted: union-find on a dict
+# find the class of a net after the probes are shorted (union-find)
 proc probed::root {parents net} {
     while {[dict exists $parents $net] && [dict get $parents $net] ne $net} {
         set net [dict get $parents $net]
@@ -132,7 +132,7 @@ proc probed::differences {original copy name} {
         dict set kept $element [list $nets $model $params]
     }
 
-    # every element of the product in the copy, alike in model, parameters and nets
+    # match every element of the product in the copy by model, parameters and nets
     set forward {}
     set backward {}
     foreach port $ports { dict set forward $port $port; dict set backward $port $port }
@@ -198,7 +198,7 @@ proc caught {script text} {
     return 1
 }
 
-# a case of the copy with one edit
+# write a case of the copy with one edit
 proc edited {name from to} {
     set handle [open [file join $::here cases probed_copy.spice]]
     set text [read $handle]
