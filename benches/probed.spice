@@ -34,6 +34,9 @@ xota vdd vss inp inn outp outn vcm ibias amplifier_probed
 xfb_p outn inp vss feedback
 xfb_n outp inn vss feedback
 
+* overload clamp between the summing nodes
+xclamp inp inn input_clamp
+
 * second range, outn to inp and outp to inn
 xfb2_p outn inp range_gate vss feedback_range
 xfb2_n outp inn range_gate vss feedback_range
@@ -63,6 +66,7 @@ rvcm vcmpin vcm 1k
 cload_p outp vss 1p
 cload_n outn vss 1p
 
-* bias reference's compliance, as in the front end
+* bias reference's compliance and first guesses at the pins, as in the front end
 dcompliance ibias vdd dcompliance
+.nodeset v(ibias)=0.9 v(inp)=1.5 v(inn)=1.5 v(outp)=1.5 v(outn)=1.5
 .ends

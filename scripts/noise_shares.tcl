@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] stress.tcl]
 
 namespace eval shares {
-    variable groups {feedback range_branch level_shifter input_pair loads cascodes tail dummies boosters booster_caps cmfb bias photodiode_bench vcm_bench}
+    variable groups {feedback range_branch input_clamp level_shifter input_pair loads cascodes tail dummies boosters booster_caps cmfb bias photodiode_bench vcm_bench}
 }
 
 # read the integrated input noise of every device: dict path -> A rms
@@ -79,6 +79,8 @@ proc shares::group {devices ota} {
             set name feedback
         } elseif {[regexp {^xfe\.xdut\.xfb2_[pn]\.} $device]} {
             set name range_branch
+        } elseif {[regexp {^xfe\.xdut\.xclamp\.} $device]} {
+            set name input_clamp
         } elseif {[regexp {^xfe\.xdut\.xshift\.} $device]} {
             set name level_shifter
         } elseif {[regexp {^xfe\.rpd_[pn]$} $device]} {

@@ -737,6 +737,10 @@ case noise_shares_known_split {
         && abs([dict get $groups cmfb] - 1e-9) < 1e-15 && abs([dict get $groups photodiode_bench] - 1e-9) < 1e-15
         && [dict get $groups tail] == 0 && [dict get $groups booster_caps] == 0}
 }
+case noise_shares_clamp_has_its_group {
+    set groups [noise_case clamp]
+    expr {abs([dict get $groups input_clamp] - 2e-9) < 1e-15 && abs([dict get $groups feedback] - 3e-9) < 1e-15}
+}
 case noise_shares_missing_device_fails {
     fails { noise_case short }
 }
