@@ -4,6 +4,7 @@
 
 .subckt model_ota vdd vss vcmpin gatep gaten outp outn
 xota vdd vss gatep gaten outp outn vcm ibias amplifier
+xclamp gatep gaten input_clamp
 rvcm vcmpin vcm 1k
 ibias vdd ibias 10u
 ribias vdd ibias 10meg

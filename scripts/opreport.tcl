@@ -21,6 +21,7 @@ set groups {
     xfe.xdut.xfb2_p.xswitch range
     xfe.xdut.xfb2_n.xswitch range
     xfe.xdut.xshift        range
+    xfe.xdut.xclamp        clamp
 }
 
 # every device as {label group vector-prefix}, from the netlists' hierarchy
