@@ -21,7 +21,7 @@ A second range of about 5 kOhm switches a branch of rppd and cap_cmim in paralle
   bias   takes 10 uA on ibias and makes vbp, vbnc, vbpc, vrefn and vrefp
 ```
 
-A current that flows into inp and out of inn leaves through the feedback resistors, so V(outp) - V(outn) is about 2 (Rf - 1/gm) times the current. Rf is 10.5 kOhm of rsil a side, shunted by 0.33 pF.
+A current that flows into inp and out of inn leaves through the feedback resistors, so V(outp) - V(outn) is about 2 (Rf - 1/gm) times the current. Rf is 10.5 kOhm of rsil a side, shunted by 0.32 pF. An anti-parallel pair of PMOS diodes between inp and inn, off in normal use, carries what the outputs cannot sink under an overload, so that the summing nodes stay inside the supply and the output keeps its sign.
 
 | block | kind | file |
 |---|---|---|
@@ -32,13 +32,14 @@ A current that flows into inp and out of inn leaves through the feedback resisto
 | bias | xschem leaf | xschem/bias.sch |
 | range_switch | xschem leaf | xschem/range_switch.sch |
 | level_shifter | xschem leaf | xschem/level_shifter.sch |
+| input_clamp | xschem leaf | xschem/input_clamp.sch |
 | ota_amp | SPICE, and the drawn layout | spice/ota_amp.spice, layout/ota_amp.tcl |
 | tia_amp | SPICE | spice/tia_amp.spice |
 | range_ctrl | SystemVerilog, through the stock OpenROAD flow | rtl/range_ctrl.sv, flow/ |
 | tia | SPICE | spice/tia.spice |
 | behavioural model | Verilog-A for OpenVAF | model/inctia.va |
 
-The leaf schematics are drawn by hand in xschem, with the reason for each size beside its device, and each is the one source of its netlist. ota_amp, the core with its four boosters, is drawn in Magic by layout/ota_amp.tcl from the kit's device generators: the input pair as A B B A with dummies at both ends, the two halves mirrored about the pair's axis, and both boosters of each kind side by side in the same orientation. cmfb, bias and the feedback network stay schematic, with estimated wire loads, until the specification stands.
+The leaf schematics are drawn by hand in xschem, with the reason for each size beside its device, and each is the one source of its netlist. ota_amp, the core with its four boosters, is drawn in Magic by layout/ota_amp.tcl from the kit's device generators: the input pair as A B B A with dummies at both ends, the two halves mirrored about the pair's axis, and both boosters of each kind side by side in the same orientation. cmfb, bias, the input clamp and the feedback network stay schematic, with estimated wire loads, until the specification stands.
 
 ![ota_amp layout](doc/plots/ota_amp_layout.png)
 

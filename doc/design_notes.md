@@ -177,6 +177,20 @@ Every cmfb device therefore keeps 0.47 V or more under the kit's 3.3 V. The larg
 
 At tt the common-mode loop crosses over at 26.766 MHz with 77.383 degrees of phase margin (26.738 MHz and 77.361 degrees before), and 17.389 MHz with 81.352 degrees in the second range (17.378 MHz and 81.304 degrees). cm_step overshoots by 5.566 % (5.568 %), tia_overload settles in 30.396 ns and recovers in 51.55 ns as before, tia_ac gives 20.268 kOhm and 57.589 MHz as before, and tia_startup settles at once with 2.14 mV of common-mode error (2.05 mV). These are `signoff sim signoff/inctia.toml cm_loop cm_step tia_startup tia_ac tia_overload --corner tt`, before and after. Adding a device shifts the fixed-seed mismatch draws of every later device, so the 30 start-up samples are new draws: their final common-mode error spans -25.7 to 23.0 mV (sigma 12.7 mV), against -17.2 to 19.1 mV before, and every sample settles at once. The PMOS diode tried first gave the same spread to 0.1 mV, so da's own mismatch does not set it.
 
+### The summing nodes ran past the rails under overload
+
+With 400 uA of balanced photocurrent in the second range, ten times its full scale, the outputs ran out of current: each can sink or source at most half the tail, about 165 uA. The rest had no path, so inp rose to 7.55 V and inn fell to -0.95 V, and the differential output read -3.93 V for a positive current (scratch deck at tt from the tia_overload run, range switched on). Once the outputs carry their largest current Imax, V(outp, outn) = V(inn, inp) + 2 Imax Rfb, so a clamp between the summing nodes keeps the output's sign only if it holds them closer than 2 Imax Rfb, about 0.9 V with the second range's Rfb. Candidate clamps were first characterised alone, carrying 235 uA (the 400 uA less what the outputs sink) from a node at 1.2 V: a diode-connected sg13_hv_nmos (40/0.5 um) needs 1.06 V at tt and 1.13 V at ss, -40 C because its bulk sits on vss, a 10 by 10 um dpantenna 1.24 and 1.32 V, and a diode-connected sg13_hv_pmos with its well on its source 0.85 V at 120/0.5 um. In the amplifier an anti-parallel pair of 20/0.45 um NMOS diodes still reversed the output, by 47 mV at tt and 31 mV at fast_hot. The PMOS pair keeps the sign at every corner, but its gate sits on the other node, so its capacitance between inp and inn counts twice in the differential mode: 152 fF a side at 40/0.4 um and 76 fF at 20/0.4 um (ac of the pair alone at 10 MHz, tt). The first sizes tried, 120/0.5 and 60/0.5 um, cost 3.9 and 1.9 MHz of bandwidth and 0.51 and 0.24 nA of noise at tt. The clamp that stayed is two 20/0.4 um PMOS diodes (xschem/input_clamp.sch). L = 0.4 um halves the capacitance of 0.5 um for the same current, and no terminal pair of the clamp sees more than about 1 V.
+
+The clamp still took 0.12 MHz from the slow and hot crossing (ss, wcs, 3.0 V, 85 C), where the bandwidth had sat at 40.05 MHz, just over its limit: it read 39.94 MHz. Cf went from 14.7 to 14.4 um square (0.33 to 0.32 pF), which gives 41.6 MHz there (scratch deck of tia_ac at that crossing: 14.5 um gave 41.05 MHz). The overshoot rises a little at the fast corners.
+
+A planted fault with the forward device's gate on its own source, so that only one channel was left, did not move the overload figures: each PMOS's drain diffusion sits in the other device's well, so the pair also holds a p+ to n-well diode in each direction, and that junction carried the overload alone (sign margin 51 mV against 87 mV at tt). The planted fault kept is the clamp left out of the macro's netlist, which reverses the output by 3.93 V.
+
+### The operating point without the shunt
+
+With rshunt gone from the configurations, tia_ac at slow_cold failed its operating point again (ibias NaN, "singular matrix" at a feedback strip node) and fell back to the transient solution, which then also failed. A nodeset of ibias alone, 0.9 V against the 0.907 V it settles at, solved it before the input clamp was added and stopped solving it after; 1.0 V solved and 0.8 V did not. Nodesets at all the macro's pins (ibias at 0.9 V, inp, inn, outp and outn at 1.5 V), which is what a top-level deck can give, solve every default-tolerance bench directly at every corner, and the spare-network bench op_spare at tt, slow_cold and fast_hot. Before the clamp, tia_step's DC photocurrent of 5 uA had no path between the summing nodes from the all-off first guess; the clamp gives it one.
+
+The benches that run with reltol of 1e-4 or 1e-5 still miss the direct solution at slow_cold in some decks, and reach it through ngspice's transient operating point. The level shifter sets this: a copy of the tia_supply deck without it solves directly, and so does one with the shifter's keepers at L = 3 um instead of 10 um, but that change made other decks miss. Which decks miss moves with small changes anywhere in the circuit, and the transient solution of tia_step agrees with the direct default-tolerance solution within 8 uV on every one of its 124 printed nodes (scratch decks at slow_cold). Options did not help: more gmin steps, more source steps, itl1 of 1000 and abstol of 1e-10 each left the tia_supply deck on the transient solution. Changing reltol after a breakpoint and resuming the transient has no effect, because ngspice reads the tolerances when the analysis starts. This is listed in signoff/pending until the shifters' bias chain is redrawn for power-down.
+
 ### The logic flow failed under a parallel make
 
 `make -j4` stopped the range controller's flow with "No rule to make target 2_1_floorplan.sdc": the stock flow's make inherited the parent's job server and ran its stages side by side. scripts/range_flow.tcl now clears MAKEFLAGS, MFLAGS and MAKELEVEL before it starts the flow, which keeps its own NUM_CORES, and `make -j4` builds the controller.
