@@ -18,8 +18,6 @@ xspare spare 0 0 feedback
 set num_threads=1
 op
 let cm = (v(outp) + v(outn)) / 2
-let spare = -i(vspare) / 0.1 * 1e3
 echo "output_cm_v = $&cm"
-echo "spare_ms = $&spare"
 .endc
 .end
