@@ -82,23 +82,23 @@ Every figure below is simulated by `signoff run signoff/inctia.toml` at the corn
 | row | limit | unit | tt | slow_cold | fast_hot | other | result |
 |---|---|---|---|---|---|---|---|
 | transimpedance | 16 to 24 | kOhm | 20.27 | 18.32 | 20.55 |  | met |
-| bandwidth | >= 40 | MHz | 57.59 | 58.44 | 60.46 |  | met |
-| noise | <= 12 | nA rms | 6.849 | 6.235 | 7.527 |  | met |
+| bandwidth | >= 40 | MHz | 58.96 | 60.25 | 61.26 |  | met |
+| noise | <= 12 | nA rms | 6.901 | 6.275 | 7.593 |  | met |
 | ota_gain | >= 90 | dB | 122.7 | 124.5 | 119 |  | met |
-| step_overshoot | <= 15 | % | 5.157 | 3.446 | 8.223 |  | met |
-| step_settling | <= 60 | ns | 30.4 | 26.86 | 31.24 |  | met |
+| step_overshoot | <= 15 | % | 6.566 | 4.681 | 9.782 |  | met |
+| step_settling | <= 60 | ns | 31 | 28.49 | 31.44 |  | met |
 | startup_cm | <= 2 | us | 0 | 0 | 0 |  | met |
-| supply_current | <= 3 | mA | 0.7216 |  |  |  | met |
+| supply_current | <= 3 | mA | 0.7211 |  |  |  | met |
 | function_scale_typical | 16 to 24 | kOhm | 20.27 |  |  |  | met |
-| function_clean_typical | <= 1 | % | 0.0004892 |  |  |  | met |
+| function_clean_typical | <= 1 | % | 0.001344 |  |  |  | met |
 | function_scale | 16 to 24 | kOhm | 20.27 | 18.32 | 20.55 |  | met |
-| function_clean | <= 1 | % | 0.0004892 | 0.0001115 | 0.003162 |  | met |
-| booster_ncas_p | <= 20 | % | 1.571 | 0.1959 | 3.117 |  | met |
-| booster_ncas_n | <= 20 | % | 0.392 | 0.04614 | 1.822 |  | met |
-| booster_pcas_p | <= 20 | % | 2.17 | 3.478 | 1.332 |  | met |
-| booster_pcas_n | <= 20 | % | 0.0005363 | 0.2952 | 0.0005543 |  | met |
-| cm_loop | <= 20 | % | 5.568 | 4.426 | 6.986 |  | met |
-| model_bandwidth | <= 10 | % | 0.3792 | 0.4312 | 0.4832 |  | met |
+| function_clean | <= 1 | % | 0.001344 | 0.0003337 | 0.006083 |  | met |
+| booster_ncas_p | <= 20 | % | 1.561 | 0.2188 | 3.08 |  | met |
+| booster_ncas_n | <= 20 | % | 0.4293 | 0.04685 | 1.818 |  | met |
+| booster_pcas_p | <= 20 | % | 2.169 | 3.477 | 1.332 |  | met |
+| booster_pcas_n | <= 20 | % | 0.0005394 | 0.2956 | 0.0005603 |  | met |
+| cm_loop | <= 20 | % | 5.572 | 4.433 | 6.987 |  | met |
+| model_bandwidth | <= 10 | % | 0.3552 | 0.398 | 0.4421 |  | met |
 | logic_bench | <= 0 |  | 0 | 0 | 0 |  | met |
 | logic_reset | <= 0 |  | 0 | 0 | 0 |  | met |
 | logic_routing | <= 0 |  | 0 | 0 | 0 |  | met |
@@ -106,55 +106,65 @@ Every figure below is simulated by `signoff run signoff/inctia.toml` at the corn
 | logic_slack_slow_hold | >= 0 | ns | 0.2472 | 0.2472 | 0.2472 |  | met |
 | logic_slack_fast_setup | >= 0 | ns | 1.851 | 1.851 | 1.851 |  | met |
 | logic_slack_fast_hold | >= 0 | ns | 0.0753 | 0.0753 | 0.0753 |  | met |
-| offset (stretch) | <= 6 | mV |  |  |  | 1.335 (tt, sigma of 30 samples) | met |
-| spot_noise (stretch) | <= 1.1 | pA/rtHz | 0.967 |  |  |  | met |
+| offset (stretch) | <= 6 | mV |  |  |  | 1.338 (tt, sigma of 30 samples) | met |
+| spot_noise (stretch) | <= 1.1 | pA/rtHz | 0.9688 |  |  |  | met |
 | transimpedance_typical_sheet | 16 to 24 | kOhm |  |  |  | 16.02 (tt temp=-40), 23.98 (tt temp=85) | met |
-| overload_settling | <= 60 | ns | 30.4 | 26.85 | 31.24 |  | met |
-| overload_cm | <= 2 | us | 0.05155 | 0.04737 | 0.03669 |  | met |
-| stress_vgs | <= 3.3 | V |  |  |  | 3.002 (tt temp=-40 vdd=3.6), 3.053 (tt temp=85 vdd=3.6), 3.103 (slow_cold temp=-40 vdd=3.6), 3.07 (slow_cold temp=85 vdd=3.6), 2.853 (fast_hot temp=-40 vdd=3.6), 2.979 (fast_hot temp=85 vdd=3.6) | met |
-| stress_vgd | <= 3.3 | V |  |  |  | 2.986 (tt temp=-40 vdd=3.6), 3.03 (tt temp=85 vdd=3.6), 3.088 (slow_cold temp=-40 vdd=3.6), 3.046 (slow_cold temp=85 vdd=3.6), 2.837 (fast_hot temp=-40 vdd=3.6), 2.955 (fast_hot temp=85 vdd=3.6) | met |
-| stress_vds | <= 3.3 | V |  |  |  | 3.237 (tt temp=-40 vdd=3.6), 3.144 (tt temp=85 vdd=3.6), 3.248 (slow_cold temp=-40 vdd=3.6), 3.157 (slow_cold temp=85 vdd=3.6), 3.228 (fast_hot temp=-40 vdd=3.6), 3.137 (fast_hot temp=85 vdd=3.6) | met |
-| supply_current_corners | <= 3 | mA | 0.7216 | 0.6945 | 0.7444 |  | met |
+| overload_settling | <= 60 | ns | 30.92 | 28.45 | 31.39 |  | met |
+| overload_cm | <= 2 | us | 0.05136 | 0.04756 | 0.03151 |  | met |
+| overload_summing | >= 0 | V | 0.7986 | 0.901 | 0.8049 |  | met |
+| overload_sign | >= 0 | V | 1.553 | 1.591 | 1.44 |  | met |
+| overload_settling_range2 | <= 60 | ns | 17.58 | 18.79 | 18.06 |  | met |
+| overload_cm_range2 | <= 2 | us | 0.02651 | 0.02509 | 0.0255 |  | met |
+| overload_summing_range2 | >= 0 | V | 1.018 | 0.9007 | 1.061 |  | met |
+| overload_sign_range2 | >= 0 | V | 0.08708 | 0.1638 | 0.1261 |  | met |
+| stress_vgs | <= 3.3 | V |  |  |  | 3.002 (tt temp=-40 vdd=3.6), 3.048 (tt temp=85 vdd=3.6), 3.104 (slow_cold temp=-40 vdd=3.6), 3.06 (slow_cold temp=85 vdd=3.6), 2.853 (fast_hot temp=-40 vdd=3.6), 2.948 (fast_hot temp=85 vdd=3.6) | met |
+| stress_vgd | <= 3.3 | V |  |  |  | 2.986 (tt temp=-40 vdd=3.6), 3.025 (tt temp=85 vdd=3.6), 3.088 (slow_cold temp=-40 vdd=3.6), 3.037 (slow_cold temp=85 vdd=3.6), 2.837 (fast_hot temp=-40 vdd=3.6), 2.924 (fast_hot temp=85 vdd=3.6) | met |
+| stress_vds | <= 3.3 | V |  |  |  | 3.002 (tt temp=-40 vdd=3.6), 3.048 (tt temp=85 vdd=3.6), 3.104 (slow_cold temp=-40 vdd=3.6), 3.06 (slow_cold temp=85 vdd=3.6), 2.969 (fast_hot temp=-40 vdd=3.6), 3.074 (fast_hot temp=85 vdd=3.6) | met |
+| supply_current_corners | <= 3 | mA | 0.7211 | 0.6941 | 0.7438 |  | met |
 | ota_current | <= 3 | mA | 0.4399 |  |  |  | met |
-| noise_typical | <= 12 | nA rms | 6.849 |  |  |  | met |
-| cm_phase_margin | >= 45 | deg | 77.36 | 80.17 | 75.95 |  | met |
-| cm_phase_margin_range2 | >= 45 | deg | 81.3 | 82.85 | 79.02 |  | met |
+| noise_typical | <= 12 | nA rms | 6.901 |  |  |  | met |
+| cm_phase_margin | >= 45 | deg | 77.49 | 80.34 | 76.08 |  | met |
+| cm_phase_margin_range2 | >= 45 | deg | 81.39 | 82.95 | 79.09 |  | met |
 | startup_cm_mismatch | <= 2 | us |  |  |  | 0 (worst of 30 samples at tt) | met |
-| startup_cm_fast_ramp | <= 2 | us | 0.1458 | 0.1506 | 0.1469 |  | met |
-| startup_cm_late_bias | <= 2 | us | 0.1379 | 0.07362 | 0.1483 |  | met |
-| transimpedance_slow_hot | 16 to 24 | kOhm |  |  |  | 27.4 (slow_cold temp=85) | **missed**, open |
-| bandwidth_slow_hot | >= 40 | MHz |  |  |  | 40.05 (slow_cold temp=85) | met |
-| step_settling_slow_hot | <= 60 | ns |  |  |  | 30.62 (slow_cold temp=85) | met |
+| startup_cm_fast_ramp | <= 2 | us | 0.1508 | 0.1536 | 0.1462 |  | met |
+| startup_cm_late_bias | <= 2 | us | 0.1352 | 0.0715 | 0.1508 |  | met |
+| transimpedance_slow_hot | 16 to 24 | kOhm |  |  |  | 27.41 (slow_cold temp=85) | **missed**, open |
+| bandwidth_slow_hot | >= 40 | MHz |  |  |  | 41.6 (slow_cold temp=85) | met |
+| step_settling_slow_hot | <= 60 | ns |  |  |  | 29.8 (slow_cold temp=85) | met |
 | transimpedance_fast_cold | 16 to 24 | kOhm |  |  |  | 13.72 (fast_hot temp=-40) | **missed**, open |
-| bandwidth_fast_cold | >= 40 | MHz |  |  |  | 85.36 (fast_hot temp=-40) | met |
-| step_overshoot_fast_cold | <= 15 | % |  |  |  | 9.873 (fast_hot temp=-40) | met |
+| bandwidth_fast_cold | >= 40 | MHz |  |  |  | 86.12 (fast_hot temp=-40) | met |
+| step_overshoot_fast_cold | <= 15 | % |  |  |  | 11.37 (fast_hot temp=-40) | met |
 | transimpedance_fast_low | 16 to 24 | kOhm |  |  |  | 20.55 (fast_hot vdd=3.0) | met |
-| bandwidth_fast_low | >= 40 | MHz |  |  |  | 60.42 (fast_hot vdd=3.0) | met |
-| step_overshoot_fast_low | <= 15 | % |  |  |  | 8.32 (fast_hot vdd=3.0) | met |
-| step_settling_fast_low | <= 60 | ns |  |  |  | 31.3 (fast_hot vdd=3.0) | met |
-| overload_settling_fast_low | <= 60 | ns |  |  |  | 31.3 (fast_hot vdd=3.0) | met |
+| bandwidth_fast_low | >= 40 | MHz |  |  |  | 61.2 (fast_hot vdd=3.0) | met |
+| step_overshoot_fast_low | <= 15 | % |  |  |  | 9.886 (fast_hot vdd=3.0) | met |
+| step_settling_fast_low | <= 60 | ns |  |  |  | 31.49 (fast_hot vdd=3.0) | met |
+| overload_settling_fast_low | <= 60 | ns |  |  |  | 31.44 (fast_hot vdd=3.0) | met |
 | transimpedance_range2 | 4 to 6 | kOhm | 4.97 | 5.253 | 4.547 |  | met |
 | transimpedance_range2_typical_sheet | 4 to 6 | kOhm |  |  |  | 4.619 (tt temp=-40), 5.211 (tt temp=85) | met |
-| noise_range2 | <= 24 | nA rms | 14.29 | 12.09 | 16.6 |  | met |
-| bandwidth_range2 | >= 40 | MHz | 60.75 | 53.22 | 71.48 |  | met |
-| step_overshoot_range2 | <= 15 | % | 0.05384 | 4.744e-6 | 0.8015 |  | met |
-| step_settling_range2 | <= 60 | ns | 14.06 | 19.53 | 17.79 |  | met |
+| noise_range2 | <= 24 | nA rms | 14.33 | 12.13 | 16.66 |  | met |
+| bandwidth_range2 | >= 40 | MHz | 61.35 | 53.9 | 71.78 |  | met |
+| step_overshoot_range2 | <= 15 | % | 0.1262 | 4.874e-6 | 1.056 |  | met |
+| step_settling_range2 | <= 60 | ns | 17.35 | 18.66 | 17.94 |  | met |
 | step_scale_range2 | 4 to 6 | kOhm | 4.968 | 5.252 | 4.545 |  | met |
 | function_scale_range2 | 4 to 6 | kOhm | 4.968 | 5.252 | 4.545 |  | met |
-| function_clean_range2 | <= 1 | % | 1.104e-5 | 1.604e-5 | 1.464e-5 |  | met |
-| stress_vgs_range | <= 3.3 | V |  |  |  | 3.002 (tt temp=-40 vdd=3.6), 3.053 (tt temp=85 vdd=3.6), 3.103 (slow_cold temp=-40 vdd=3.6), 3.071 (slow_cold temp=85 vdd=3.6), 2.853 (fast_hot temp=-40 vdd=3.6), 2.979 (fast_hot temp=85 vdd=3.6) | met |
-| stress_vgd_range | <= 3.3 | V |  |  |  | 2.986 (tt temp=-40 vdd=3.6), 3.03 (tt temp=85 vdd=3.6), 3.088 (slow_cold temp=-40 vdd=3.6), 3.047 (slow_cold temp=85 vdd=3.6), 2.837 (fast_hot temp=-40 vdd=3.6), 2.955 (fast_hot temp=85 vdd=3.6) | met |
-| stress_vds_range | <= 3.3 | V |  |  |  | 3.237 (tt temp=-40 vdd=3.6), 3.144 (tt temp=85 vdd=3.6), 3.248 (slow_cold temp=-40 vdd=3.6), 3.157 (slow_cold temp=85 vdd=3.6), 3.228 (fast_hot temp=-40 vdd=3.6), 3.137 (fast_hot temp=85 vdd=3.6) | met |
+| function_clean_range2 | <= 1 | % | 1.061e-5 | 1.596e-5 | 1.411e-5 |  | met |
+| stress_vgs_range | <= 3.3 | V |  |  |  | 3.002 (tt temp=-40 vdd=3.6), 3.047 (tt temp=85 vdd=3.6), 3.104 (slow_cold temp=-40 vdd=3.6), 3.06 (slow_cold temp=85 vdd=3.6), 2.853 (fast_hot temp=-40 vdd=3.6), 2.948 (fast_hot temp=85 vdd=3.6) | met |
+| stress_vgd_range | <= 3.3 | V |  |  |  | 2.986 (tt temp=-40 vdd=3.6), 3.024 (tt temp=85 vdd=3.6), 3.088 (slow_cold temp=-40 vdd=3.6), 3.037 (slow_cold temp=85 vdd=3.6), 2.837 (fast_hot temp=-40 vdd=3.6), 2.924 (fast_hot temp=85 vdd=3.6) | met |
+| stress_vds_range | <= 3.3 | V |  |  |  | 3.002 (tt temp=-40 vdd=3.6), 3.087 (tt temp=85 vdd=3.6), 3.104 (slow_cold temp=-40 vdd=3.6), 3.06 (slow_cold temp=85 vdd=3.6), 3.013 (fast_hot temp=-40 vdd=3.6), 3.119 (fast_hot temp=85 vdd=3.6) | met |
+| stress_vgs_range2 | <= 3.3 | V |  |  |  | 2.667 (tt temp=-40 vdd=3.6), 2.561 (tt temp=85 vdd=3.6), 2.744 (slow_cold temp=-40 vdd=3.6), 2.604 (slow_cold temp=85 vdd=3.6), 2.613 (fast_hot temp=-40 vdd=3.6), 2.548 (fast_hot temp=85 vdd=3.6) | met |
+| stress_vgd_range2 | <= 3.3 | V |  |  |  | 2.667 (tt temp=-40 vdd=3.6), 2.561 (tt temp=85 vdd=3.6), 2.744 (slow_cold temp=-40 vdd=3.6), 2.605 (slow_cold temp=85 vdd=3.6), 2.614 (fast_hot temp=-40 vdd=3.6), 2.548 (fast_hot temp=85 vdd=3.6) | met |
+| stress_vds_range2 | <= 3.3 | V |  |  |  | 2.974 (tt temp=-40 vdd=3.6), 3.046 (tt temp=85 vdd=3.6), 3.005 (slow_cold temp=-40 vdd=3.6), 3.017 (slow_cold temp=85 vdd=3.6), 2.969 (fast_hot temp=-40 vdd=3.6), 3.074 (fast_hot temp=85 vdd=3.6) | met |
+| operating_point_spare | 1.45 to 1.55 | V | 1.502 | 1.502 | 1.503 |  | met |
 | range_function_scale1 | 16 to 24 | kOhm | 20.27 | 18.32 | 20.55 |  | met |
 | range_function_scale2 | 4 to 6 | kOhm | 4.97 | 5.254 | 4.547 |  | met |
 | range_valid_lead_up | >= 0 | ns | 7.169 | 10.39 | 4.871 |  | met |
-| range_valid_lead_down | >= 0 | ns | 1.962 | 1.22 | 2.571 |  | met |
-| range_valid_margin_up | >= 0 | ns | 56.97 | 52.19 | 61.27 |  | met |
-| range_valid_margin_down | >= 0 | ns | 41.65 | 49.86 | 41.11 |  | met |
+| range_valid_lead_down | >= 0 | ns | 1.962 | 1.227 | 2.571 |  | met |
+| range_valid_margin_up | >= 0 | ns | 57.09 | 52.27 | 61.37 |  | met |
+| range_valid_margin_down | >= 0 | ns | 41.15 | 43.72 | 35.33 |  | met |
 | range_reset_mask | >= 80 | ns | 95.52 | 95.85 | 95.36 |  | met |
-| model_f3db | >= 40 | MHz | 57.37 | 58.19 | 60.17 |  | met |
-| model_noise | <= 12 | nA rms | 6.996 | 6.37 | 7.692 |  | met |
-| model_bandwidth_range2 | <= 10 | % | 2.549 | 3.557 | 1.827 |  | met |
+| model_f3db | >= 40 | MHz | 58.75 | 60.01 | 60.98 |  | met |
+| model_noise | <= 12 | nA rms | 7.116 | 6.464 | 7.84 |  | met |
+| model_bandwidth_range2 | <= 10 | % | 2.556 | 3.608 | 1.793 |  | met |
 
 | configuration | verdict |
 |---|---|
