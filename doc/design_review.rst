@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of inctia was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A second review of the plan added S1 and S2, a review of the first circuit added R9 to R12, and a review of the landed project (second range, level shifter, controller, model, drawn ota_amp), tried from a fresh clone and measured against a folded-cascode front end of the same bandwidth, added R13 to R20. tt is tt, 3.3 V, 27 C, slow_cold is ss, 3.0 V, -40 C with wcs passives, and fast_hot is ff, 3.6 V, 85 C with bcs passives.
+The plan of inctia was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A second review of the plan added S1 and S2, a review of the first circuit added R9 to R12, and a review of the landed project (second range, level shifter, controller, model, drawn ota_amp), tried from a fresh clone and measured against a folded-cascode front end of the same bandwidth, added R13 to R20. A review of the re-biased circuit at its limits and of the plan for power-down, the feedback variants and the whole macro added R21 to R30. tt is tt, 3.3 V, 27 C, slow_cold is ss, 3.0 V, -40 C with wcs passives, and fast_hot is ff, 3.6 V, 85 C with bcs passives.
 
 Two runs give the figures of R9 to R12 and of the rows updated with them. ``signoff run signoff/inctia.toml`` simulates the extracted ota_amp with cmfb and bias from their schematics. ``make crossings`` (crossings/crossings.toml, outside CI) simulates every block from its schematic at the three named corners and at nine crossings: ss at -40 C and 85 C (3.0 V), and ff at -40 C (3.6 V) and 85 C (3.0 V and 3.6 V), each with bcs, wcs or typical passives.
 
@@ -136,3 +136,66 @@ The figures of R13 to R20 come from ``signoff run --release signoff/inctia.toml`
      - serious
      - Re-bias: the pair near gm/Id 17 (tail 338 uA), the loads near gm/Id 4.5, boost_n at 28.6 uA and boost_p at 22.3 uA, cmfb and bias halved, ota_amp redrawn (13,201 um2) and Rf re-centred to 10.5 kOhm. Goals at tt: supply 0.8 mA or less, OTA 0.45 mA or less, noise 7.2 nA or less.
      - release run at tt: 0.7216 mA supply (from 1.505), 0.4399 mA OTA (from 1.057), 6.849 nA rms (from 6.78 on the extracted core), 4.94 nA mA of noise times supply current (from 10.2); every goal met. Every row stays met at the three corners: bandwidth 57.6 MHz or more, overshoot 8.2 % or less, settling 31.3 ns or less, OTA gain 119.0 dB or more. The out-of-reach crossings moved by 0.2 % (27.36 to 27.40 kOhm, 13.75 to 13.72 kOhm). boost_n's loop crosses over at 129 to 141 MHz, below the plan's 150 MHz (design notes, Departures). Closed.
+
+The figures of R21 to R30 come from ``signoff run signoff/inctia.toml`` after the repairs below (``make signoff``: the extracted ota_amp, every other block from its schematic, no shunt on any node), from ``make crossings`` on the same circuit, and from the runs named in each row. R24 to R26 and R28 are fixed with power-down and the rppd feedback leaf, and R30 with the whole macro; they stay open here and in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 24 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - R21
+     - Above about 165 uA of balanced photocurrent, half the tail, the outputs cannot sink the current: 400 uA in the second range (ten times its full scale) drove inp to 7.55 V and inn to -0.95 V and gave -3.93 V of differential output for a positive current at tt.
+     - serious
+     - An anti-parallel pair of sg13_hv_pmos diodes (20/0.4 um, each well on its source) between inp and inn (xschem/input_clamp.sch), off in normal use. Cf trimmed from 0.33 to 0.32 pF to pay for its capacitance at the slow and hot crossing. NMOS diodes and dpantenna diodes held 1.06 to 1.32 V at 235 uA and reversed the sign (design notes).
+     - Project rows in both ranges at every corner, signoff run: the step after the pulse settles in 30.9 / 28.5 / 31.4 ns (first range) and 17.6 / 18.8 / 18.1 ns (second) at tt / slow_cold / fast_hot; common mode back within 0.051 us and 0.027 us at most; the summing nodes keep 0.80 V and 0.90 V or more to the rails; the output keeps its sign by 1.44 V and 0.087 V or more. Stress at 3.6 V with 400 uA in the second range: 2.744 V VGS and 3.074 V VDS at most. Bandwidth 58.96 MHz and noise 6.901 nA rms at tt (57.59 and 6.849 before), 41.6 MHz at the slow and hot crossing. A scratch sweep at the three corners keeps the sign up to 600 uA in the second range and to 400 uA in the first, and the summing nodes inside the supply up to 2 mA in the second range. Planted fault missing_input_clamp caught by overload_sign_range2. Closed.
+   * - R22
+     - cmfb's xcfa held 3.218 V of VDS in DC (3.248 V in the stress run) at ss, -40 C, 3.6 V.
+     - moderate
+     - A copy of cmfb's follower cascode (da, NMOS with gate and drain on vdd) in series with xcfa's drain takes 1.13 to 1.32 V off it.
+     - gate_stress and gate_stress_range at 3.6 V, both temperature ends, every corner: xcfa at 2.107 V of VDS at most, every cmfb device 0.47 V or more under 3.3 V (design notes). The worst VDS of the whole circuit is now 3.119 V (the level shifter's keeper bias device, fast_hot, 85 C). Closed.
+   * - R23
+     - Every configuration gave each node 1 TOhm to vss, which hides a floating gate, and a deck with a passive network beside the amplifier failed its operating point without it.
+     - serious
+     - rshunt is gone from every configuration. The bench fixture gives first guesses at the macro's pins (ibias 0.9 V, inputs and outputs 1.5 V), and ngspice's transient operating point takes steps of 1 ns where the direct one fails, which adds nothing to the circuit. The input clamp also gives a DC photocurrent a path from the all-off first guess.
+     - op_spare (a spare feedback network across 0.1 V beside the amplifier): 1.502 / 1.502 / 1.503 V output common mode, project row at every corner. Every bench runs in the signoff run without a shunt. Still open: at slow_cold some benches with reltol of 1e-4 or 1e-5 reach their operating point only through the transient one (booster_step in this run); with the default tolerance they solve directly, and the two solutions agree within 8 uV on every node of tia_step (design notes). Listed in signoff/pending.
+   * - R24
+     - Power-down by the simple rule would put 3.6 V across twelve devices for as long as the part sleeps.
+     - serious
+     - Comes with power-down: cascode lines held near mid-supply, each pull within its own half of the supply.
+     - Open, with power-down.
+   * - R25
+     - In the same power-down state 37 nodes float.
+     - serious
+     - Comes with power-down: every booster output, fold and tail held, outputs and summing nodes at vcm.
+     - Open, with power-down.
+   * - R26
+     - A pd shifter with the range shifter's bias chain misses 1 uA at fast_hot, and cutting the chain slows a range change after wake-up.
+     - serious
+     - Comes with power-down: one shared chain of 0.5 uA or less, a wake-up mask, the current read at the macro's own pin.
+     - Open, with power-down.
+   * - R27
+     - tia_amp held probe sources, a current source and wire loads, which LVS rejects and extraction drops, so the whole-macro rows could not run on its layout.
+     - serious
+     - tia_amp holds devices only. ota_gain drives a 10 Hz current into each input and draws it out of the opposite output, and reads V(outp, outn) over V(inp, inn). cm_loop, booster_step and tia_supply run on benches/probed.spice, a copy of the same levels with the probes added, and tests/probed_tests.tcl fails when the two differ in any instance, connection or parameter. The summing-node wire loads moved to the bench fixture.
+     - ota_gain with the probes still in, probe and port methods at tt / slow_cold / fast_hot: 122.692 / 124.466 / 119.014 dB and 122.632 / 124.398 / 118.971 dB (design notes). Signoff run: 122.7 / 124.5 / 119.0 dB. tia_supply, cm_loop and booster_step read the same figures before and after at tt and slow_cold. probed_tests: 18 cases pass, one planted copy with swapped inputs caught. Closed.
+   * - R28
+     - A feedback material chosen at build time cannot be signed, because CI builds once and runs every configuration.
+     - moderate
+     - Comes with the rppd feedback leaf: always built, selected by its own configuration.
+     - Open, with the rppd leaf.
+   * - R29
+     - tia_startup reads 0 us everywhere because it times from the end of a 1 us ramp, and the overload step 200 ns after the pulse repeated tia_step.
+     - moderate
+     - tia_startup keeps its locked figure. tia_startup_fast (10 ns ramp) and tia_startup_late (ibias 5 us after vdd), each timed from the later of vdd crossing 3.0 V and ibias reaching 10 uA, are project rows of 2 us or less. The overload's step comes 60 ns after the pulse.
+     - Signoff run: 0.151 / 0.154 / 0.146 us for the fast ramp and 0.135 / 0.072 / 0.151 us for the late bias at tt / slow_cold / fast_hot. The step 60 ns after the 100 uA pulse settles in 30.9 ns at tt against 31.0 ns for tia_step, and at 200 uA in the first range (scratch sweep) in 45.6 ns. Closed.
+   * - R30
+     - Supply rejection is unstated; 10 mV on vdd near 10 MHz moved the output common mode by 2.5 mV at tt.
+     - moderate
+     - Comes with the whole macro: a supply-rejection bench at every corner and the figures in the datasheet.
+     - Open, with the whole macro.
+
