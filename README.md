@@ -2,7 +2,7 @@
 
 inctia is a fully differential photocurrent transimpedance amplifier for the tap and monitor photodiodes of an optical link. It turns a balanced photocurrent into a differential voltage with about 20 kOhm of transimpedance and more than 40 MHz of bandwidth. It is built on IHP SG13G2 from sg13_hv MOS devices, rsil resistors and cap_cmim capacitors, and runs from 3.0 to 3.6 V between -40 and 85 C.
 
-The amplifier is a telescopic cascode OTA whose four cascodes are gain boosted. All of the main branch current flows through the input pair, which runs in moderate inversion, so the OTA (tail and boosters) draws 0.44 mA for 6.85 nA rms of input noise at tt (signoff run of signoff/inctia.toml). Each NMOS cascode is held by a folded-cascode booster with a PMOS input, and each PMOS cascode by one with an NMOS input. A common-mode loop with source-follower sensing holds the inputs and outputs at the voltage of the vcm pin.
+The amplifier is a telescopic cascode OTA whose four cascodes are gain boosted. All of the main branch current flows through the input pair, which runs in moderate inversion, so the OTA (tail and boosters) draws 0.44 mA for 6.90 nA rms of input noise at tt (signoff run of signoff/inctia.toml). Each NMOS cascode is held by a folded-cascode booster with a PMOS input, and each PMOS cascode by one with an NMOS input. A common-mode loop with source-follower sensing holds the inputs and outputs at the voltage of the vcm pin.
 
 A second range of about 5 kOhm switches a branch of rppd and cap_cmim in parallel with each feedback network through an sg13_hv switch, driven by a cascoded level shifter. A range controller in SystemVerilog on a 1.2 V supply synchronises range_sel to clk, switches the range and holds data_valid low while the output settles. A Verilog-A model for OpenVAF takes its parameters from block simulations and runs the long photocurrent records. doc/datasheet.md is the user's document.
 
@@ -76,7 +76,7 @@ The layout picture is drawn by scripts/layout_plot.py, the one script that is no
 
 ## Results
 
-Every figure below is simulated by `signoff run signoff/inctia.toml` at the corners named in the column heads: tt is tt, 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C with wcs passives; fast_hot is ff, 3.6 V, 85 C with bcs passives. Each bench simulates ota_amp from its extracted layout (Magic extraction with wiring capacitance) and cmfb, bias, the feedback networks, the range switches and the level shifter from their schematics with estimated wire loads. signoff marks such a figure "on the schematic", because those blocks have no layout yet. The model rows come from model_ac, which simulates the blocks at each corner and compares the Verilog-A model with the transistors. The logic rows come from Icarus (range_logic) and from the stock OpenROAD flow (range_flow), and repeat in every corner column because neither depends on the analog corner. The range rows come from tia_function, which runs the controller's routed netlist on the kit's standard-cell transistors with the whole amplifier. The other column holds the crossings that temperature or supply reach from a named corner, the typical sheet at both temperature ends, and the mismatch samples. The offset is untrimmed, a sigma over 30 fixed-seed mismatch samples. Every missed row is listed in signoff/pending.
+Every figure below is simulated by `signoff run signoff/inctia.toml` at the corners named in the column heads: tt is tt, 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C with wcs passives; fast_hot is ff, 3.6 V, 85 C with bcs passives. Each bench simulates ota_amp from its extracted layout (Magic extraction with wiring capacitance) and cmfb, bias, the input clamp, the feedback networks, the range switches and the level shifter from their schematics with estimated wire loads, with no shunt on any node. The overload rows run ten times full scale in each range (100 uA and 400 uA) for 200 ns. signoff marks such a figure "on the schematic", because those blocks have no layout yet. The model rows come from model_ac, which simulates the blocks at each corner and compares the Verilog-A model with the transistors. The logic rows come from Icarus (range_logic) and from the stock OpenROAD flow (range_flow), and repeat in every corner column because neither depends on the analog corner. The range rows come from tia_function, which runs the controller's routed netlist on the kit's standard-cell transistors with the whole amplifier. The other column holds the crossings that temperature or supply reach from a named corner, the typical sheet at both temperature ends, and the mismatch samples. The offset is untrimmed, a sigma over 30 fixed-seed mismatch samples. Every missed row is listed in signoff/pending.
 
 <!-- results: written by scripts/results_table.tcl from the last signoff run -->
 | row | limit | unit | tt | slow_cold | fast_hot | other | result |

@@ -4,9 +4,11 @@ inctia is a fully differential transimpedance amplifier for the tap and monitor 
 
 ## Operation
 
-The amplifier is a telescopic cascode OTA with gain-boosted NMOS and PMOS cascodes, closed by 10.5 kOhm of rsil and 0.33 pF of cap_cmim from each output to the opposite input. The OTA has no output buffer, so its output also sinks the feedback current, and the transimpedance is 2 (Rf - 1/gm) rather than 2 Rf. A common-mode loop holds inputs and outputs at the voltage of the vcm pin, and the bias block derives every bias line from 10 uA on ibias. The input pair runs in moderate inversion (gm/Id near 17) on a tail of 338 uA, and the PMOS loads near gm/Id 4.5, so that most of the noise comes from the feedback resistors and the OTA, tail and four boosters, draws 0.44 mA at tt (tia_supply in `signoff run --release signoff/inctia.toml`).
+The amplifier is a telescopic cascode OTA with gain-boosted NMOS and PMOS cascodes, closed by 10.5 kOhm of rsil and 0.32 pF of cap_cmim from each output to the opposite input. The OTA has no output buffer, so its output also sinks the feedback current, and the transimpedance is 2 (Rf - 1/gm) rather than 2 Rf. A common-mode loop holds inputs and outputs at the voltage of the vcm pin, and the bias block derives every bias line from 10 uA on ibias. The input pair runs in moderate inversion (gm/Id near 17) on a tail of 338 uA, and the PMOS loads near gm/Id 4.5, so that most of the noise comes from the feedback resistors and the OTA, tail and four boosters, draws 0.44 mA at tt (tia_supply in `signoff run signoff/inctia.toml`).
 
-In the second range a branch of about 3.8 kOhm of rppd with a 0.74 pF cap_cmim shunt is switched in parallel with each feedback network. The branch is rppd rather than rsil because it sets most of the parallel resistance, and rppd's small temperature coefficient keeps the second range inside its window on the typical sheet at both temperature ends. The switch is an sg13_hv NMOS (40/0.6 um) at the summing-node end of the branch, so it sits at vcm in both halves and has the same on-resistance on both sides. A level shifter with a cascoded latch and driver raises the controller's range output to a gate swing from vss to vdd. Its cascodes are biased from vdd alone, so no device sees more than 3.3 V at a 3.6 V supply whatever vddl is, and while vddl is absent it holds the switch off, so the amplifier comes up in the first range. Keepers of about 10 nA hold each of its nodes that the latch would otherwise leave to leakage. It draws 0.36 to 1.9 uA from vdd (tia_supply at slow_cold and fast_hot in the same release run) and only leakage from vddl.
+In the second range a branch of about 3.8 kOhm of rppd with a 0.74 pF cap_cmim shunt is switched in parallel with each feedback network. The branch is rppd rather than rsil because it sets most of the parallel resistance, and rppd's small temperature coefficient keeps the second range inside its window on the typical sheet at both temperature ends. The switch is an sg13_hv NMOS (40/0.6 um) at the summing-node end of the branch, so it sits at vcm in both halves and has the same on-resistance on both sides. A level shifter with a cascoded latch and driver raises the controller's range output to a gate swing from vss to vdd. Its cascodes are biased from vdd alone, so no device sees more than 3.3 V at a 3.6 V supply whatever vddl is, and while vddl is absent it holds the switch off, so the amplifier comes up in the first range. Keepers of about 10 nA hold each of its nodes that the latch would otherwise leave to leakage. It draws 0.36 to 1.9 uA from vdd (tia_supply at slow_cold and fast_hot in the same run) and only leakage from vddl.
+
+Each output can sink or source at most half the tail, about 165 uA. A larger photocurrent flows through an anti-parallel pair of sg13_hv PMOS diodes between inp and inn (20/0.4 um each, its well on its source), which holds the summing nodes inside the supply and close enough together that the output keeps the photocurrent's sign. In normal use the two nodes differ by millivolts and the clamp is off: it adds about 76 fF a side of differential capacitance and 0.06 nA rms of noise at tt (noise_shares), and Cf is trimmed to 0.32 pF to pay for its capacitance.
 
 tia_amp holds devices only, with no probe, ammeter or wire load, so a top-level netlist uses it as it is and its layout can be compared with it by LVS. The benches that open a loop or read a block's supply current run on a copy of the same level with zero-volt probes added, which `make unit` compares with tia_amp instance by instance. The OTA's open-loop gain is read at the ports: a 10 Hz current is driven into each input and drawn out of the opposite output, so that the outputs deliver none, and V(outp, outn) over V(inp, inn) is the gain.
 
@@ -25,16 +27,16 @@ tia_amp holds devices only, with no probe, ammeter or wire load, so a top-level 
 
 ## Range control
 
-The controller (rtl/range_ctrl.sv, described in doc/range_controller.md) synchronises range_sel to clk and updates the range register on the third rising clk edge after range_sel changes. data_valid falls on that edge and rises 8 clk edges later, and a further change during the count restarts it. After rst_n is released, data_valid rises on the 10th rising edge. At 100 MHz the mask is 80 ns against a settling time of at most 38.8 ns at the named corners, and a slower clock only lengthens it. Sample the output only while data_valid is high.
+The controller (rtl/range_ctrl.sv, described in doc/range_controller.md) synchronises range_sel to clk and updates the range register on the third rising clk edge after range_sel changes. data_valid falls on that edge and rises 8 clk edges later, and a further change during the count restarts it. After rst_n is released, data_valid rises on the 10th rising edge. At 100 MHz the mask is 80 ns against a settling time of at most 44.6 ns at the named corners, and a slower clock only lengthens it. Sample the output only while data_valid is high.
 
 | figure (tia_function in `signoff run signoff/inctia.toml`, whole circuit with the controller's netlist on transistors) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| output settling to 0.1 % after the change to the second range (ns) | 23.0 | 27.7 | 18.7 |
-| output settling to 0.1 % after the change back to the first range (ns) | 38.3 | 30.0 | 38.8 |
+| output settling to 0.1 % after the change to the second range (ns) | 22.9 | 27.6 | 18.6 |
+| output settling to 0.1 % after the change back to the first range (ns) | 38.8 | 36.2 | 44.6 |
 | data_valid low before the output moves, to the second range (ns) | 7.2 | 10.4 | 4.9 |
 | data_valid low before the output moves, to the first range (ns) | 2.0 | 1.2 | 2.6 |
-| data_valid rises after the output has settled, to the second range (ns) | 57.0 | 52.2 | 61.3 |
-| data_valid rises after the output has settled, to the first range (ns) | 41.6 | 49.9 | 41.1 |
+| data_valid rises after the output has settled, to the second range (ns) | 57.1 | 52.3 | 61.4 |
+| data_valid rises after the output has settled, to the first range (ns) | 41.1 | 43.7 | 35.3 |
 | data_valid rises after reset release (ns) | 95.5 | 95.8 | 95.4 |
 
 The controller is 23 standard cells after synthesis, 9 of them flip-flops. In the range_flow bench of `signoff run signoff/inctia.toml`, the stock OpenROAD flow routes it with no violation, and with a 5 % derate its worst setup and hold slack is 1.64 and 0.25 ns at the slow corner (1.08 V, 125 C) and 1.85 and 0.075 ns at the fast corner (1.32 V, -40 C) for a 10 ns clock.
@@ -43,37 +45,37 @@ The controller is 23 standard cells after synthesis, 9 of them flip-flops. In th
 
 Conditions: photodiode model of 1 pF and 50 Ohm on each input, 1 pF on each output, vcm at 1.5 V through 1 kOhm, 10 uA on ibias. tt is tt, 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C with wcs passives and vddl 1.08 V; fast_hot is ff, 3.6 V, 85 C with bcs passives and vddl 1.32 V.
 
-Every figure below comes from `signoff run --release signoff/inctia.toml` after the re-bias of the core, with ota_amp simulated from its extracted layout (Magic, capacitance only) and cmfb, bias, the feedback networks, the switches and the level shifter from their schematics with estimated wire loads. signoff marks such a figure "on the schematic", because those blocks are not drawn yet. The second range's branch is present and switched off in the first range.
+Every figure below comes from `signoff run signoff/inctia.toml` (`make signoff`) after the input clamp was added, with ota_amp simulated from its extracted layout (Magic, capacitance only) and cmfb, bias, the input clamp, the feedback networks, the switches and the level shifter from their schematics with estimated wire loads, and with no shunt on any node. signoff marks such a figure "on the schematic", because those blocks are not drawn yet. The second range's branch is present and switched off in the first range.
 
 ### First range
 
 | parameter | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
 | transimpedance at 1 MHz (kOhm) | 20.27 | 18.32 | 20.55 | 16 to 24 |
-| -3 dB bandwidth (MHz) | 57.6 | 58.4 | 60.5 | 40 or more |
-| input current noise, 1 kHz to 40 MHz (nA rms) | 6.85 | 6.23 | 7.53 | 12 or less |
+| -3 dB bandwidth (MHz) | 59.0 | 60.3 | 61.3 | 40 or more |
+| input current noise, 1 kHz to 40 MHz (nA rms) | 6.90 | 6.27 | 7.59 | 12 or less |
 | input current noise at 10 MHz (pA/rtHz) | 0.97 | | | 1.1 or less (stretch) |
-| differential output noise, 1 kHz to 1 GHz (uV rms) | 258 | 217 | 295 | none, see Noise |
+| differential output noise, 1 kHz to 1 GHz (uV rms) | 264 | 222 | 302 | none, see Noise |
 | OTA open-loop DC gain (dB) | 122.7 | 124.5 | 119.0 | 90 or more |
-| step overshoot, 10 uA (%) | 5.2 | 3.4 | 8.2 | 15 or less |
-| settling to 0.1 % (ns) | 30.4 | 26.9 | 31.2 | 60 or less |
+| step overshoot, 10 uA (%) | 6.6 | 4.7 | 9.8 | 15 or less |
+| settling to 0.1 % (ns) | 31.0 | 28.5 | 31.4 | 60 or less |
 | 10 uA pulse train, scale (kOhm) | 20.27 | 18.32 | 20.55 | 16 to 24 |
-| 10 uA pulse train, worst bit error (%) | 0.0005 | 0.0001 | 0.0032 | 1 or less |
+| 10 uA pulse train, worst bit error (%) | 0.0013 | 0.0003 | 0.0061 | 1 or less |
 | output common mode settled after the supply ramp (us) | 0 | 0 | 0 | 2 or less |
-| output common mode settled after a 10 ns supply ramp (us) | 0.146 | 0.151 | 0.147 | 2 or less |
-| output common mode settled after ibias arrives 5 us late (us) | 0.138 | 0.074 | 0.148 | 2 or less |
-| supply current (mA) | 0.722 | 0.695 | 0.744 | 3 or less at tt |
+| output common mode settled after a 10 ns supply ramp (us) | 0.151 | 0.154 | 0.146 | 2 or less |
+| output common mode settled after ibias arrives 5 us late (us) | 0.135 | 0.072 | 0.151 | 2 or less |
+| supply current (mA) | 0.721 | 0.694 | 0.744 | 3 or less at tt |
 | OTA current, tail and boosters (mA) | 0.440 | 0.420 | 0.455 | |
 | output offset, sigma of 30 mismatch samples (mV) | 1.34 | | | 6 or less (stretch) |
-| settling of a 10 uA step 200 ns after a 100 uA overload (ns) | 30.4 | 26.9 | 31.2 | 60 or less |
-| output common mode back within 50 mV after the overload (us) | 0.052 | 0.047 | 0.037 | 2 or less |
-| common-mode loop phase margin (degrees) | 77.4 | 80.2 | 76.0 | 45 or more |
+| settling of a 10 uA step 60 ns after a 100 uA overload (ns) | 30.9 | 28.5 | 31.4 | 60 or less |
+| output common mode back within 50 mV after the overload (us) | 0.051 | 0.048 | 0.032 | 2 or less |
+| common-mode loop phase margin (degrees) | 77.5 | 80.3 | 76.1 | 45 or more |
 
-Offset is untrimmed. The common-mode loop crosses over at 26.7 MHz at tt (25.9 to 26.9 MHz over the three corners, cm_loop by Tian's method with the loop broken at the probe between cmfb and the loads). Over 30 mismatch samples at tt the output common mode settles within 50 mV of 1.5 V in every sample.
+Offset is untrimmed. The common-mode loop crosses over at 26.9 MHz at tt (26.0 to 27.1 MHz over the three corners, cm_loop by Tian's method with the loop broken at the probe between cmfb and the loads). Over 30 mismatch samples at tt the output common mode settles within 50 mV of 1.5 V in every sample.
 
-The supply-ramp row times the common mode from the end of a 1 us ramp of vdd and ibias together, and it reads 0 us because the loop has settled before the ramp ends. The two rows below it are timed from the later of vdd reaching 3.0 V and ibias reaching 10 uA, to the time after which the common mode stays within 50 mV of 1.5 V. In the first, vdd and ibias rise together in 10 ns (tia_startup_fast). In the second, vdd rises in 10 ns and ibias follows 5 us later (tia_startup_late). These two rows and the whole-band output noise were run with `signoff sim signoff/inctia.toml BENCH --corner CORNER` at each corner on the netlists of the release run, not in the release run itself. Each booster loop overshoots by 3.5 % or less after a step on its reference, and the common mode by 7.0 % or less after a 20 mV step on vcm.
+The supply-ramp row times the common mode from the end of a 1 us ramp of vdd and ibias together, and it reads 0 us because the loop has settled before the ramp ends. The two rows below it are timed from the later of vdd reaching 3.0 V and ibias reaching 10 uA, to the time after which the common mode stays within 50 mV of 1.5 V. In the first, vdd and ibias rise together in 10 ns (tia_startup_fast). In the second, vdd rises in 10 ns and ibias follows 5 us later (tia_startup_late). The whole-band output noise was run with `signoff sim signoff/inctia.toml tia_noise_band --corner tt,slow_cold,fast_hot` on the netlists of the same run, not in the run itself. Each booster loop overshoots by 3.5 % or less after a step on its reference, and the common mode by 7.0 % or less after a 20 mV step on vcm.
 
-At tt, cmfb draws 0.210 mA, bias 0.060 mA, the level shifter 0.94 uA beside the OTA's 0.440 mA; the remaining 0.010 mA is the bench's 10 uA on ibias, which the supply current includes (tia_supply).
+At tt, cmfb draws 0.210 mA, bias 0.060 mA, the level shifter 0.94 uA and the input clamp nothing beside the OTA's 0.440 mA; the remaining 0.010 mA is the bench's 10 uA on ibias, which the supply current includes (tia_supply).
 
 ### Second range
 
@@ -83,24 +85,37 @@ The second range takes four times the photocurrent of the first, so its step is 
 |---|---|---|---|---|
 | transimpedance at 1 MHz (kOhm) | 4.97 | 5.25 | 4.55 | 4 to 6 |
 | transimpedance on the typical sheet at -40 C / 85 C (kOhm) | 4.62 / 5.21 | | | 4 to 6 |
-| -3 dB bandwidth (MHz) | 60.8 | 53.2 | 71.5 | 40 or more |
-| input current noise, 1 kHz to 40 MHz (nA rms) | 14.3 | 12.1 | 16.6 | 24 or less |
+| -3 dB bandwidth (MHz) | 61.3 | 53.9 | 71.8 | 40 or more |
+| input current noise, 1 kHz to 40 MHz (nA rms) | 14.3 | 12.1 | 16.7 | 24 or less |
 | input current noise at 10 MHz (pA/rtHz) | 2.12 | 1.79 | 2.47 | |
-| step overshoot, 40 uA (%) | 0.054 | 0.000005 | 0.80 | 15 or less |
-| settling to 0.1 % (ns) | 14.1 | 19.5 | 17.8 | 60 or less |
+| step overshoot, 40 uA (%) | 0.13 | 0.000005 | 1.06 | 15 or less |
+| settling to 0.1 % (ns) | 17.3 | 18.7 | 17.9 | 60 or less |
 | 40 uA pulse train, scale (kOhm) | 4.97 | 5.25 | 4.55 | 4 to 6 |
 | 40 uA pulse train, worst bit error (%) | 0.00001 | 0.00002 | 0.00001 | 1 or less |
-| common-mode loop phase margin (degrees) | 81.3 | 82.8 | 79.0 | 45 or more |
+| settling of a 40 uA step 60 ns after a 400 uA overload (ns) | 17.6 | 18.8 | 18.1 | 60 or less |
+| output common mode back within 50 mV after the overload (us) | 0.027 | 0.025 | 0.026 | 2 or less |
+| common-mode loop phase margin (degrees) | 81.4 | 83.0 | 79.1 | 45 or more |
 
 The second range's noise limit of 24 nA rms is the project's: the first range's 12 nA times the square root of the transimpedance ratio of 4. The common-mode loop crosses over at 16.3 to 18.3 MHz in the second range.
 
 ### Gate stress
 
-The kit rates sg13_hv gates at 3.3 V. The stress benches run at 3.6 V at every corner and at -40 and 85 C, under 100 uA of steady photocurrent (gate_stress), and again with the range switched to the second range and back during the same overload (gate_stress_range). No device sees more than 3.103 V from gate to source, 3.088 V from gate to drain or 3.248 V from drain to source, all at slow_cold, -40 C, 3.6 V: the largest VGS and VGD are on the core's NMOS cascodes (xcore.xmcn) and the largest VDS on cmfb's xcfa. The range changes add nothing to the first-range figures. In the same runs, the switches and the level shifter see at most 2.83 V of VGS and 3.12 V of VDS (the keepers' bias device at fast_hot, 85 C), read from the runs' own data with the project's stress script restricted to those devices. Over the crossings of `make crossings` the largest VDS is 3.234 V.
+The kit rates sg13_hv gates at 3.3 V. The stress benches run at 3.6 V at every corner and at -40 and 85 C, under 100 uA of steady photocurrent (gate_stress), again with the range switched to the second range and back during the same overload (gate_stress_range), and under 400 uA of steady photocurrent in the second range (gate_stress_range2). No device sees more than 3.104 V from gate to source, 3.088 V from gate to drain or 3.119 V from drain to source. The largest VGS and VGD are on the core's NMOS cascode xmcn_n at slow_cold, -40 C, and the largest VDS on the level shifter's keeper bias device at fast_hot, 85 C, after a range change (3.104 V at slow_cold, on boost_n's clamp). Under 400 uA in the second range no device sees more than 2.744 V of VGS or 3.074 V of VDS. cmfb's fold cascode, which held 3.25 V before a second cascode took part of its drain voltage, now sees 2.11 V at most, and every cmfb device keeps 0.47 V or more under the rating.
 
 ## Overload
 
-A tap photodiode can carry ten times full scale while the link starts. During a 100 uA pulse the differential output reaches 1.47 to 1.75 V, one output falls near 0.2 V, the output common mode drops by about 0.5 V to 1.01 to 1.03 V, and a clamp on vcmfb keeps the common-mode loop from winding up (tia_overload data of the release run). The common mode recovers within 0.052 us of the pulse's end, and a normal step 200 ns later settles as fast as without the overload.
+A tap photodiode can carry ten times full scale while the link starts: 100 uA in the first range and 400 uA in the second. The outputs can sink or source at most about 165 uA each, half the tail, so in the second range the input clamp carries the rest. Once the outputs carry their largest current, the differential output is 2 Imax Rfb less the clamp's voltage, so it keeps the photocurrent's sign only while the clamp holds the summing nodes closer together than 2 Imax Rfb, about 0.9 V.
+
+| figure, 200 ns pulse of ten times full scale | first range, 100 uA | second range, 400 uA | limit |
+|---|---|---|---|
+| least distance of a summing node to vss or vdd (V) | 0.80 | 0.90 | 0 or more |
+| least differential output during the pulse, from 20 ns after its edge (V) | 1.44 | 0.087 | above 0 |
+| settling of the normal step 60 ns after the pulse (ns) | 31.4 | 18.8 | 60 or less |
+| output common mode back within 50 mV (us) | 0.051 | 0.027 | 2 or less |
+
+Each figure is the worst of tt, slow_cold and fast_hot (tia_overload and tia_overload_range2 in the same run). In the first range one output falls near 0.2 V during the pulse, and a clamp on vcmfb keeps the common-mode loop from winding up. The second range's sign margin is least at tt.
+
+Larger currents were tried once in scratch copies of the same decks at the three corners. The first range keeps the summing nodes 0.53 V or more inside the supply and the output's sign at 400 uA, forty times its full scale, and the normal step after 200 uA settles within 45.6 ns. The second range keeps the sign at 600 uA (by 24 mV at tt) and reverses it at 1 mA at tt and fast_hot (by 78 and 61 mV), while its summing nodes stay 0.59 V or more inside the supply up to 2 mA. So the largest photocurrent that inctia takes with every figure above held is 400 uA in the first range and 600 uA in the second. Gate stress was run at 100 uA in the first range and 400 uA in the second only.
 
 ![overload](plots/overload.png)
 
@@ -126,25 +141,26 @@ The three crossings that temperature reaches from a named corner are also rows o
 
 ## Noise
 
-At tt the input-referred noise is 6.85 nA rms from 1 kHz to 40 MHz at a supply current of 0.722 mA, or 4.94 nA rms times mA (release run, tia_noise and tia_supply). Before the core was re-biased it was 6.78 nA rms at 1.503 mA, or 10.2 nA rms times mA, on the earlier circuit with its extracted ota_amp (the noise as this datasheet gave it then, and the current from tia_supply at tt run again on that circuit). The re-bias moved the input pair from gm/Id near 8.7 into moderate inversion near 17, so the pair's gm fell by 13 % (3.31 to 2.88 mS, model_ac) on less than half of its current, while the feedback resistors, which give most of the noise, stayed.
+At tt the input-referred noise is 6.90 nA rms from 1 kHz to 40 MHz at a supply current of 0.721 mA, or 4.98 nA rms times mA (tia_noise and tia_supply in the same run). It was 6.85 nA rms before the input clamp added its capacitance. Before the core was re-biased it was 6.78 nA rms at 1.503 mA, or 10.2 nA rms times mA, on the earlier circuit with its extracted ota_amp (the noise as this datasheet gave it then, and the current from tia_supply at tt run again on that circuit). The re-bias moved the input pair from gm/Id near 8.7 into moderate inversion near 17, so the pair's gm fell by 13 % (3.31 to 2.88 mS, model_ac) on less than half of its current, while the feedback resistors, which give most of the noise, stayed.
 
-The noise row integrates from 1 kHz to 40 MHz, below the bandwidth of 57.6 MHz, so it holds only when the next stage limits its band to 40 MHz, and yours must do so. Without that limit the next stage also sees the output noise above 40 MHz, up to where the OTA's gain is gone. From 1 kHz to 1 GHz the differential output carries 258 uV rms at tt, 217 uV at slow_cold and 295 uV at fast_hot, against 136, 111 and 156 uV rms from 1 kHz to 40 MHz. Divided by the transimpedance at 1 MHz, the whole band gives 12.7, 11.8 and 14.4 nA rms of input current, more than the 12 nA of the noise row at tt and fast_hot. The input-referred density itself rises above the bandwidth as the gain falls, so its integral to 1 GHz (307 nA rms at tt) tells you nothing about the output.
+The noise row integrates from 1 kHz to 40 MHz, below the bandwidth of 59.0 MHz, so it holds only when the next stage limits its band to 40 MHz, and yours must do so. Without that limit the next stage also sees the output noise above 40 MHz, up to where the OTA's gain is gone. From 1 kHz to 1 GHz the differential output carries 264 uV rms at tt, 222 uV at slow_cold and 302 uV at fast_hot, against 139, 113 and 160 uV rms from 1 kHz to 40 MHz. Divided by the transimpedance at 1 MHz, the whole band gives 13.0, 12.1 and 14.7 nA rms of input current, more than the 12 nA of the noise row at every corner. The input-referred density itself rises above the bandwidth as the gain falls, so its integral to 1 GHz (322 nA rms at tt) tells you nothing about the output.
 
 These figures come from the tia_noise_band bench, the circuit of tia_noise with a .noise analysis from 1 kHz to 1 GHz that writes the input-referred and the output spectra, run by `signoff sim signoff/inctia.toml tia_noise_band --corner tt,slow_cold,fast_hot` (extracted ota_amp, the other blocks on the schematic). Its input-referred noise from 1 kHz to 40 MHz equals tia_noise's at each corner. The bench prints its figures, and no row judges them.
 
 The shares below come from the noise_shares bench (`signoff sim signoff/inctia.toml noise_shares` at each corner, extracted ota_amp), which prints the integrated input-referred noise of every device (noise2 plot of ngspice) grouped by block. Groups add in power. The photodiodes' 50 Ohm series resistors belong to the bench, not to inctia. The column "before" is the same bench at tt on the earlier circuit, as this datasheet gave it then.
 
-| source | tt (nA rms) | share at tt | slow_cold share | fast_hot share | share at tt before |
+| source | tt (nA rms) | share at tt | slow_cold share | fast_hot share | share at tt before the re-bias |
 |---|---|---|---|---|---|
-| feedback rsil, both sides | 5.82 | 72.3 % | 75.0 % | 70.6 % | 73.6 % |
-| input pair | 2.56 | 13.9 % | 13.0 % | 14.4 % | 13.7 % |
-| PMOS loads | 1.52 | 4.95 % | 4.51 % | 5.22 % | 9.9 % |
-| boosters | 1.94 | 8.06 % | 6.78 % | 9.04 % | 2.1 % |
-| photodiode series resistors (bench) | 0.59 | 0.74 % | 0.69 % | 0.73 % | 0.76 % |
-| cascodes, tail, cmfb, bias, second-range branch, level shifter | 0.08 | 0.02 % or less | 0.02 % or less | 0.02 % or less | below 0.01 % |
-| total | 6.84 | | | | |
+| feedback rsil, both sides | 5.82 | 71.2 % | 74.1 % | 69.5 % | 73.6 % |
+| input pair | 2.63 | 14.6 % | 13.6 % | 15.1 % | 13.7 % |
+| PMOS loads | 1.57 | 5.19 % | 4.72 % | 5.49 % | 9.9 % |
+| boosters | 1.97 | 8.21 % | 6.91 % | 9.22 % | 2.1 % |
+| photodiode series resistors (bench) | 0.59 | 0.73 % | 0.69 % | 0.72 % | 0.76 % |
+| input clamp | 0.06 | 0.007 % | 0.006 % | 0.027 % | |
+| cascodes, tail, cmfb, bias, second-range branch, level shifter | 0.09 | 0.02 % or less | 0.02 % or less | 0.02 % or less | below 0.01 % |
+| total | 6.89 | | | | |
 
-The boosters' share rose because they now run on a third of their former current, and the loads' share fell because they run at low gm/Id.
+The boosters' share rose because they now run on a third of their former current, and the loads' share fell because they run at low gm/Id. The input clamp's own noise is negligible; its capacitance raises the input pair's share by 0.7 points.
 
 | supply current at tt, 3.3 V (tia_supply; after: release run, before: the earlier circuit) | after (mA) | share | before (mA) | share |
 |---|---|---|---|---|
@@ -160,6 +176,18 @@ The tail and the boosters are split by their design currents (338 uA of tail, 28
 
 Below about 100 kHz the flicker noise of the devices and resistors dominates the density. The OTA's input-referred flicker corner is 558 kHz at tt (model_ac).
 
+## Simulating inctia in your deck
+
+tia_amp holds devices only, and its operating point solves with no shunt on any node. At -40 C every channel of the amplifier is off from ngspice's all-zero first guess, so give your deck first guesses at the macro's pins, the way benches/frontend.spice does:
+
+```
+.nodeset v(ibias)=0.9 v(inp)=1.5 v(inn)=1.5 v(outp)=1.5 v(outn)=1.5
+```
+
+Feed ibias from a source that cannot rise above vdd, as a PMOS mirror cannot. An ideal 10 uA current source drives ibias to about 100 V in the first Newton step, where the device models give no number, so the benches put a diode from ibias to vdd beside their ideal source. It is reverse biased by about 2 V at the operating point.
+
+With these two, every deck of the project solves its operating point directly at every corner with ngspice's default tolerances. A transient run with reltol of 1e-4 or less can still miss the direct solution at slow_cold and fall back to ngspice's transient operating point, whose default steps of 100 ns stop on "timestep too small". The configurations set `optran 1 1 1 1n 2u 0` in .spiceinit, which reaches the same solution as a direct one within 8 uV. Do not add rshunt or raise gmin, because either hides a floating node.
+
 ## Behavioural model
 
 model/inctia.va is a Verilog-A model for OpenVAF. It holds a gm stage with output resistance and capacitance and a second pole node on each side, the feedback network Rf || Cf with its thermal noise, the second-range branch, the input capacitance, and the OTA's input-referred noise with a white and a flicker part. The bench model_ac simulates the blocks at the corner being judged and takes the model's parameters from them, then compares the model's .ac with the transistors'.
@@ -169,16 +197,16 @@ model/inctia.va is a Verilog-A model for OpenVAF. It holds a gm stage with outpu
 | OTA DC gain (dB) | 122.7 | 124.5 | 119.0 |
 | input pair gm (mS) | 2.88 | 3.14 | 2.65 |
 | second pole (MHz) | 775 | 862 | 693 |
-| Rf (kOhm) / Cf (fF) | 10.48 / 307.4 | 9.48 / 339.8 | 10.65 / 275.1 |
+| Rf (kOhm) / Cf (fF) | 10.48 / 294.3 | 9.48 / 325.3 | 10.65 / 263.3 |
 | second-range branch Rf2 (kOhm) / Cf2 (fF) | 3.88 / 684.4 | 4.27 / 736.0 | 3.53 / 618.2 |
-| white input noise (nV/rtHz) / flicker corner (kHz) | 4.29 / 558 | 3.61 / 633 | 4.93 / 490 |
-| model bandwidth, first range (MHz) | 57.37 | 58.19 | 60.17 |
-| error against the transistors, first range (%) | 0.38 | 0.43 | 0.48 |
-| error against the transistors, second range (%) | 2.5 | 3.6 | 1.8 |
-| model noise, first range (nA rms) | 7.00 | 6.37 | 7.69 |
-| model noise, second range (nA rms) | 14.8 | 12.5 | 17.2 |
+| white input noise (nV/rtHz) / flicker corner (kHz) | 4.39 / 532 | 3.69 / 604 | 5.06 / 466 |
+| model bandwidth, first range (MHz) | 58.75 | 60.01 | 60.98 |
+| error against the transistors, first range (%) | 0.36 | 0.40 | 0.44 |
+| error against the transistors, second range (%) | 2.6 | 3.6 | 1.8 |
+| model noise, first range (nA rms) | 7.12 | 6.46 | 7.84 |
+| model noise, second range (nA rms) | 15.0 | 12.6 | 17.5 |
 
-The model leaves out the switch's on-resistance, which accounts for most of the second range's error. Its instance parameter range (1 or 2) selects the range. Its defaults are the tt fit, and model/inctia_tt.spice, model/inctia_slow_cold.spice and model/inctia_fast_hot.spice hold the parameter set of each corner, written by `make model-params` from the model_ac results of `signoff run signoff/inctia.toml` (scripts/model_params.tcl, generated files).
+The model's input capacitance is fitted on the amplifier with the input clamp and the summing nodes' estimated wire loads, so the clamp's capacitance is in it. The model leaves out the switch's on-resistance, which accounts for most of the second range's error. Its instance parameter range (1 or 2) selects the range. Its defaults are the tt fit, and model/inctia_tt.spice, model/inctia_slow_cold.spice and model/inctia_fast_hot.spice hold the parameter set of each corner, written by `make model-params` from the model_ac results of `signoff run signoff/inctia.toml` (scripts/model_params.tcl, generated files).
 
 ### Long records
 
@@ -215,4 +243,4 @@ The curves come from the tt, slow_cold and fast_hot runs of the first range in `
 
 ## Not characterised
 
-cmfb, bias, the feedback networks, the switches and the level shifter have no layout, so no figure comes from their extracted netlists. The crossings were run on the schematics only, and the second range's crossings give transimpedance, bandwidth, step and stress, not noise. signoff/pending lists every open row.
+cmfb, bias, the input clamp, the feedback networks, the switches and the level shifter have no layout, so no figure comes from their extracted netlists. The crossings were run on the schematics only, and the second range's crossings give transimpedance, bandwidth, step and stress, not noise. signoff/pending lists every open row.
