@@ -73,7 +73,15 @@ foreach corner $corners {
     lappend parts "'[data tia_overload $corner tia_overload.txt]' using (\$1*1e9):(\$4*1e3-1500) with lines lw 2 [dict get $styles $corner] title '$corner'"
 }
 draw overload "set xrange \[0:1000\]
-set xlabel 'time (ns); 100 uA from 100 to 300 ns, 10 uA step at 500 ns'
+set xlabel 'time (ns); 100 uA from 100 to 300 ns, 10 uA step at 360 ns'
 set ylabel 'output common mode - 1.5 V (mV)'
 set key bottom right
 plot [join $parts {, }]"
+
+# summing nodes and output through the second range's overload at tt
+set run [data tia_overload_range2 tt tia_overload.txt]
+draw overload_range2 "set xrange \[0:600\]
+set xlabel 'time (ns); tt, second range, 400 uA from 100 to 300 ns, 40 uA step at 360 ns'
+set ylabel 'voltage (V)'
+set key top right
+plot '$run' using (\$1*1e9):6 with lines lw 2 lc rgb '#1f4e9c' title 'inp', '$run' using (\$1*1e9):8 with lines lw 2 lc rgb '#2a8a3a' title 'inn', '$run' using (\$1*1e9):2 with lines lw 2 lc rgb '#c0392b' title 'outp - outn'"

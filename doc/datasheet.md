@@ -119,6 +119,10 @@ Larger currents were tried once in scratch copies of the same decks at the three
 
 ![overload](plots/overload.png)
 
+The second plot shows the summing nodes held about 0.9 V apart by the input clamp during 400 uA in the second range, with the differential output positive throughout the pulse. When the pulse ends, the output swings through 1.1 V and -0.45 V before the normal step 60 ns later (tia_overload_range2 at tt, same run).
+
+![overload in the second range](plots/overload_range2.png)
+
 ## Temperature, sheet and process crossings
 
 rsil moves by +3100 ppm/K, and its sheet spreads from 6.02 to 7.98 Ohm per square. Its spread over the full ranges is about 2 to 1 against the transimpedance window's 1.5 to 1, so some crossings of sheet and temperature miss the window in the first range. Rf is centred so that the typical sheet holds the window at both temperature ends, and after the re-bias no margin is left: the typical sheet gives 16.000 kOhm at ss, -40 C and 24.000 kOhm at ff, 85 C. rppd would hold the window at every crossing and is the documented alternative; the second range's branch is rppd and holds its window at every crossing.
@@ -231,7 +235,7 @@ ota_amp measures 82 by 161 um (13,201 um2). The input pair is drawn as A B B A w
 
 ## Curves
 
-The curves come from the tt, slow_cold and fast_hot runs of the first range in `signoff run signoff/inctia.toml` after the re-bias, drawn by `make plots`.
+The curves come from the tt, slow_cold and fast_hot runs of the first range in `signoff run signoff/inctia.toml` after the input clamp was added, drawn by `make plots`.
 
 ![transimpedance](plots/transimpedance.png)
 
