@@ -185,6 +185,8 @@ The clamp still took 0.12 MHz from the slow and hot crossing (ss, wcs, 3.0 V, 85
 
 A planted fault with the forward device's gate on its own source, so that only one channel was left, did not move the overload figures: each PMOS's drain diffusion sits in the other device's well, so the pair also holds a p+ to n-well diode in each direction, and that junction carried the overload alone (sign margin 51 mV against 87 mV at tt). The planted fault kept is the clamp left out of the macro's netlist, which reverses the output by 3.93 V.
 
+At the cold crossings the clamp does not keep the sign. `make crossings` gave -0.157 V at ff, bcs, 3.6 V, -40 C, -0.029 V at ss, bcs, 3.0 V, -40 C and -0.057 V at ff, typical passives, 3.6 V, -40 C: the PMOS threshold is highest at -40 C, and bcs passives give the second range its lowest Rfb. The same crossing deck with the clamp at 40 and 80 um gave -0.100 and -0.021 V (signoff/attempts), so widening cannot reach it at a capacitance that the noise goal allows. A device of lower threshold or an active clamp is the way on; the row stands as out of reach.
+
 ### The operating point without the shunt
 
 With rshunt gone from the configurations, tia_ac at slow_cold failed its operating point again (ibias NaN, "singular matrix" at a feedback strip node) and fell back to the transient solution, which then also failed. A nodeset of ibias alone, 0.9 V against the 0.907 V it settles at, solved it before the input clamp was added and stopped solving it after; 1.0 V solved and 0.8 V did not. Nodesets at all the macro's pins (ibias at 0.9 V, inp, inn, outp and outn at 1.5 V), which is what a top-level deck can give, solve every default-tolerance bench directly at every corner, and the spare-network bench op_spare at tt, slow_cold and fast_hot. Before the clamp, tia_step's DC photocurrent of 5 uA had no path between the summing nodes from the all-off first guess; the clamp gives it one.
