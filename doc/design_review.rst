@@ -162,7 +162,7 @@ The figures of R21 to R30 come from ``signoff run signoff/inctia.toml`` after th
      - Every configuration gave each node 1 TOhm to vss, which hides a floating gate, and a deck with a passive network beside the amplifier failed its operating point without it.
      - serious
      - rshunt is gone from every configuration. The bench fixture gives first guesses at the macro's pins (ibias 0.9 V, inputs and outputs 1.5 V), and ngspice's transient operating point takes steps of 1 ns where the direct one fails, which adds nothing to the circuit. The input clamp also gives a DC photocurrent a path from the all-off first guess.
-     - op_spare (a spare feedback network across 0.1 V beside the amplifier): 1.502 / 1.502 / 1.503 V output common mode, project row at every corner. Every bench runs in the signoff run without a shunt. Still open: at slow_cold some benches with reltol of 1e-4 or 1e-5 reach their operating point only through the transient one (booster_step in this run); with the default tolerance they solve directly, and the two solutions agree within 8 uV on every node of tia_step (design notes). Listed in signoff/pending.
+     - op_spare (a spare feedback network across 0.1 V beside the amplifier): 1.502 / 1.502 / 1.503 V output common mode, project row at every corner. Every bench runs in the signoff run without a shunt. Still open: four runs reach their operating point only through the transient one (booster_step, op_spare and tia_function at slow_cold, tia_offset's sample 29 at tt), and which runs miss moves with small changes in the level shifter; where tia_step missed, the two solutions agreed within 8 uV on every node (design notes). Listed in signoff/pending.
    * - R24
      - Power-down by the simple rule would put 3.6 V across twelve devices for as long as the part sleeps.
      - serious

@@ -134,6 +134,7 @@ Every figure below is simulated by `signoff run signoff/inctia.toml` at the corn
 | transimpedance_fast_cold | 16 to 24 | kOhm |  |  |  | 13.72 (fast_hot temp=-40) | **missed**, open |
 | bandwidth_fast_cold | >= 40 | MHz |  |  |  | 86.12 (fast_hot temp=-40) | met |
 | step_overshoot_fast_cold | <= 15 | % |  |  |  | 11.37 (fast_hot temp=-40) | met |
+| overload_sign_range2_fast_cold | >= 0 | V |  |  |  | -0.1595 (fast_hot temp=-40) | **missed**, open |
 | transimpedance_fast_low | 16 to 24 | kOhm |  |  |  | 20.55 (fast_hot vdd=3.0) | met |
 | bandwidth_fast_low | >= 40 | MHz |  |  |  | 61.2 (fast_hot vdd=3.0) | met |
 | step_overshoot_fast_low | <= 15 | % |  |  |  | 9.886 (fast_hot vdd=3.0) | met |

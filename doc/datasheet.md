@@ -145,6 +145,108 @@ Against the run before the clamp, the bandwidth rose by about 1.5 MHz at the slo
 
 The crossings that temperature reaches from a named corner are also rows of `signoff run` with the extracted ota_amp: 27.41 kOhm and 41.6 MHz at ss, 85 C, 3.0 V, wcs, and 13.72 kOhm and -0.159 V of second-range overload sign at ff, -40 C, 3.6 V, bcs. The transimpedance figures and that sign stay unmet and are recorded as out of reach; the bandwidth is met. The typical sheet at tt gives 16.02 kOhm at -40 C and 23.98 kOhm at 85 C (extracted ota_amp).
 
+## Noise
+
+At tt the input-referred noise is 6.90 nA rms from 1 kHz to 40 MHz at a supply current of 0.721 mA, or 4.98 nA rms times mA (tia_noise and tia_supply in the same run). It was 6.85 nA rms before the input clamp added its capacitance. Before the core was re-biased it was 6.78 nA rms at 1.503 mA, or 10.2 nA rms times mA, on the earlier circuit with its extracted ota_amp (the noise as this datasheet gave it then, and the current from tia_supply at tt run again on that circuit). The re-bias moved the input pair from gm/Id near 8.7 into moderate inversion near 17, so the pair's gm fell by 13 % (3.31 to 2.88 mS, model_ac) on less than half of its current, while the feedback resistors, which give most of the noise, stayed.
+
+The noise row integrates from 1 kHz to 40 MHz, below the bandwidth of 59.0 MHz, so it holds only when the next stage limits its band to 40 MHz, and yours must do so. Without that limit the next stage also sees the output noise above 40 MHz, up to where the OTA's gain is gone. From 1 kHz to 1 GHz the differential output carries 264 uV rms at tt, 222 uV at slow_cold and 302 uV at fast_hot, against 139, 113 and 160 uV rms from 1 kHz to 40 MHz. Divided by the transimpedance at 1 MHz, the whole band gives 13.0, 12.1 and 14.7 nA rms of input current, more than the 12 nA of the noise row at every corner. The input-referred density itself rises above the bandwidth as the gain falls, so its integral to 1 GHz (322 nA rms at tt) tells you nothing about the output.
+
+These figures come from the tia_noise_band bench, the circuit of tia_noise with a .noise analysis from 1 kHz to 1 GHz that writes the input-referred and the output spectra, run by `signoff sim signoff/inctia.toml tia_noise_band --corner tt,slow_cold,fast_hot` (extracted ota_amp, the other blocks on the schematic). Its input-referred noise from 1 kHz to 40 MHz equals tia_noise's at each corner. The bench prints its figures, and no row judges them.
+
+The shares below come from the noise_shares bench (`signoff sim signoff/inctia.toml noise_shares` at each corner, extracted ota_amp), which prints the integrated input-referred noise of every device (noise2 plot of ngspice) grouped by block. Groups add in power. The photodiodes' 50 Ohm series resistors belong to the bench, not to inctia. The column "before" is the same bench at tt on the earlier circuit, as this datasheet gave it then.
+
+| source | tt (nA rms) | share at tt | slow_cold share | fast_hot share | share at tt before the re-bias |
+|---|---|---|---|---|---|
+| feedback rsil, both sides | 5.82 | 71.2 % | 74.1 % | 69.5 % | 73.6 % |
+| input pair | 2.63 | 14.6 % | 13.6 % | 15.1 % | 13.7 % |
+| PMOS loads | 1.57 | 5.19 % | 4.72 % | 5.49 % | 9.9 % |
+| boosters | 1.97 | 8.21 % | 6.91 % | 9.22 % | 2.1 % |
+| photodiode series resistors (bench) | 0.59 | 0.73 % | 0.69 % | 0.72 % | 0.76 % |
+| input clamp | 0.06 | 0.007 % | 0.006 % | 0.027 % | |
+| cascodes, tail, cmfb, bias, second-range branch, level shifter | 0.09 | 0.02 % or less | 0.02 % or less | 0.02 % or less | below 0.01 % |
+| total | 6.89 | | | | |
+
+The boosters' share rose because they now run on a third of their former current, and the loads' share fell because they run at low gm/Id. The input clamp's own noise is negligible; its capacitance raises the input pair's share by 0.7 points.
+
+| supply current at tt, 3.3 V (tia_supply; after: release run, before: the earlier circuit) | after (mA) | share | before (mA) | share |
+|---|---|---|---|---|
+| OTA core, tail | 0.338 | 46.8 % | 0.762 | 50.7 % |
+| boosters, four | 0.102 | 14.1 % | 0.295 | 19.6 % |
+| cmfb | 0.210 | 29.1 % | 0.363 | 24.1 % |
+| bias | 0.060 | 8.4 % | 0.072 | 4.8 % |
+| level shifter | 0.0009 | 0.13 % | 0.0009 | 0.06 % |
+| bench's 10 uA on ibias | 0.010 | 1.4 % | 0.010 | 0.7 % |
+| whole supply | 0.722 | | 1.503 | |
+
+The tail and the boosters are split by their design currents (338 uA of tail, 28.6 and 22.3 uA in each boost_n and boost_p), whose sum equals the OTA's measured 0.440 mA; the earlier circuit's split is the one its design review measured (0.762 and 0.295 mA).
+
+Below about 100 kHz the flicker noise of the devices and resistors dominates the density. The OTA's input-referred flicker corner is 558 kHz at tt (model_ac).
+
+## Simulating inctia in your deck
+
+tia_amp holds devices only, and its operating point solves with no shunt on any node. At -40 C every channel of the amplifier is off from ngspice's all-zero first guess, so give your deck first guesses at the macro's pins, the way benches/frontend.spice does:
+
+```
+.nodeset v(ibias)=0.9 v(inp)=1.5 v(inn)=1.5 v(outp)=1.5 v(outn)=1.5
+```
+
+Feed ibias from a source that cannot rise above vdd, as a PMOS mirror cannot. An ideal 10 uA current source drives ibias to about 100 V in the first Newton step, where the device models give no number, so the benches put a diode from ibias to vdd beside their ideal source. It is reverse biased by about 2 V at the operating point.
+
+With these two, nearly every deck of the project solves its operating point directly at every corner. At ss and -40 C a few still fall back to ngspice's transient operating point (booster_step, the spare-network deck op_spare and the function bench tia_function in the last run), whose default steps of 100 ns can stop on "timestep too small". The configurations set `optran 1 1 1 1n 2u 0` in .spiceinit, which reaches the same solution as a direct one. Do not add rshunt or raise gmin, because either hides a floating node.
+
+## Behavioural model
+
+model/inctia.va is a Verilog-A model for OpenVAF. It holds a gm stage with output resistance and capacitance and a second pole node on each side, the feedback network Rf || Cf with its thermal noise, the second-range branch, the input capacitance, and the OTA's input-referred noise with a white and a flicker part. The bench model_ac simulates the blocks at the corner being judged and takes the model's parameters from them, then compares the model's .ac with the transistors'.
+
+| parameter (model_ac in `signoff run signoff/inctia.toml`) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| OTA DC gain (dB) | 122.7 | 124.5 | 119.0 |
+| input pair gm (mS) | 2.88 | 3.14 | 2.65 |
+| second pole (MHz) | 775 | 862 | 693 |
+| Rf (kOhm) / Cf (fF) | 10.48 / 294.3 | 9.48 / 325.3 | 10.65 / 263.3 |
+| second-range branch Rf2 (kOhm) / Cf2 (fF) | 3.88 / 684.4 | 4.27 / 736.0 | 3.53 / 618.2 |
+| white input noise (nV/rtHz) / flicker corner (kHz) | 4.39 / 532 | 3.69 / 604 | 5.06 / 466 |
+| model bandwidth, first range (MHz) | 58.75 | 60.01 | 60.98 |
+| error against the transistors, first range (%) | 0.36 | 0.40 | 0.44 |
+| error against the transistors, second range (%) | 2.6 | 3.6 | 1.8 |
+| model noise, first range (nA rms) | 7.12 | 6.46 | 7.84 |
+| model noise, second range (nA rms) | 15.0 | 12.6 | 17.5 |
+
+The model's input capacitance is fitted on the amplifier with the input clamp and the summing nodes' estimated wire loads, so the clamp's capacitance is in it. The model leaves out the switch's on-resistance, which accounts for most of the second range's error. Its instance parameter range (1 or 2) selects the range. Its defaults are the tt fit, and model/inctia_tt.spice, model/inctia_slow_cold.spice and model/inctia_fast_hot.spice hold the parameter set of each corner, written by `make model-params` from the model_ac results of `signoff run signoff/inctia.toml` (scripts/model_params.tcl, generated files).
+
+### Long records
+
+`make records` runs a PRBS15 of 32767 bits at 50 ns a bit with 1 ns edges through the model at the three corners' parameters, in both ranges, and samples each bit 1 ns before its end. Its run after the re-bias wrote build/records/records.txt with no failure.
+
+| corner | range | input (p-p) | scale (kOhm) | worst bit error (%) | eye opening (%) |
+|---|---|---|---|---|---|
+| tt | 1 | 10 uA | 20.27 | 0.0004 | 99.999 |
+| tt | 2 | 40 uA | 4.97 | 0.000001 | 100.000 |
+| slow_cold | 1 | 10 uA | 18.32 | 0.00009 | 100.000 |
+| slow_cold | 2 | 40 uA | 5.25 | 0.000001 | 100.000 |
+| fast_hot | 1 | 10 uA | 20.55 | 0.0026 | 99.995 |
+| fast_hot | 2 | 40 uA | 4.55 | 0.000001 | 100.000 |
+
+Noise is not in the records, because ngspice devices and Verilog-A noise sources are silent in transient. The model's rms noise is 0.070 % of the swing at tt in the first range and 0.037 % in the second. The model settles as a first-order system with its second pole, so these errors are numerical floors and leave out the transistors' slow booster tails. The transistors' own 64-bit pulse trains are in the tables above.
+
+## Layout
+
+ota_amp measures 82 by 161 um (13,201 um2). The input pair is drawn as A B B A with a dummy at each end, the cascodes and loads are mirrored about the pair's axis, and the boosters of each kind sit side by side in the same orientation, with the bias and supply trunks drawn on both sides so that both see the same surroundings. DRC and LVS are clean under `signoff run --release signoff/ota_amp.toml`, and the project's own check finds every N+ area within 11.6 um of a substrate tie (20 um allowed) and no wide-line spacing violation (`make layout-rules`). cmfb, bias, the feedback networks, the switches and the level shifter are not drawn yet.
+
+![ota_amp layout](plots/ota_amp_layout.png)
+
+## Curves
+
+The curves come from the tt, slow_cold and fast_hot runs of the first range in `signoff run signoff/inctia.toml` after the input clamp was added, drawn by `make plots`.
+
+![transimpedance](plots/transimpedance.png)
+
+![input current noise](plots/noise.png)
+
+![step response](plots/step.png)
+
+![pulse train](plots/pulse.png)
+
 ## Not characterised
 
 cmfb, bias, the input clamp, the feedback networks, the switches and the level shifter have no layout, so no figure comes from their extracted netlists. The crossings were run on the schematics only, and the second range's crossings give transimpedance, bandwidth, step and stress, not noise. signoff/pending lists every open row.

@@ -191,7 +191,7 @@ At the cold crossings the clamp does not keep the sign. `make crossings` gave -0
 
 With rshunt gone from the configurations, tia_ac at slow_cold failed its operating point again (ibias NaN, "singular matrix" at a feedback strip node) and fell back to the transient solution, which then also failed. A nodeset of ibias alone, 0.9 V against the 0.907 V it settles at, solved it before the input clamp was added and stopped solving it after; 1.0 V solved and 0.8 V did not. Nodesets at all the macro's pins (ibias at 0.9 V, inp, inn, outp and outn at 1.5 V), which is what a top-level deck can give, solve every default-tolerance bench directly at every corner, and the spare-network bench op_spare at tt, slow_cold and fast_hot. Before the clamp, tia_step's DC photocurrent of 5 uA had no path between the summing nodes from the all-off first guess; the clamp gives it one.
 
-The benches that run with reltol of 1e-4 or 1e-5 still miss the direct solution at slow_cold in some decks, and reach it through ngspice's transient operating point. The level shifter sets this: a copy of the tia_supply deck without it solves directly, and so does one with the shifter's keepers at L = 3 um instead of 10 um, but that change made other decks miss. Which decks miss moves with small changes anywhere in the circuit, and the transient solution of tia_step agrees with the direct default-tolerance solution within 8 uV on every one of its 124 printed nodes (scratch decks at slow_cold). Options did not help: more gmin steps, more source steps, itl1 of 1000 and abstol of 1e-10 each left the tia_supply deck on the transient solution. Changing reltol after a breakpoint and resuming the transient has no effect, because ngspice reads the tolerances when the analysis starts. This is listed in signoff/pending until the shifters' bias chain is redrawn for power-down.
+Some runs still miss the direct solution at slow_cold and reach it through ngspice's transient operating point, whose default steps of 100 ns failed outright in op_spare, tia_function and a faulted tia_ac; steps of 1 ns over 2 us (`optran 1 1 1 1n 2u 0` in each configuration's .spiceinit lines) reach it in all of them. Which runs miss moves with small changes anywhere in the circuit: after the cmfb fix and the clamp, booster_step, op_spare and tia_function at slow_cold and tia_offset's sample 29 at tt missed in the signoff run, while tia_step, tia_overload and tia_pulse, which had missed in earlier runs, solved directly. The level shifter sets it: a copy of the tia_supply deck without the shifter solves directly with reltol of 1e-4, and so does one with the shifter's keepers at L = 3 um instead of 10 um, but that change made other decks miss. Where tia_step missed, its transient solution agreed with a direct default-tolerance solution within 8 uV on every one of its 124 printed nodes (scratch decks at slow_cold). Options did not help: pivtol of 1e-15 mended op_spare and broke tia_ac, cm_loop, ota_gain and tia_noise, and more gmin steps, more source steps, itl1 of 1000, abstol of 1e-10, other nodeset values and a second diode holding ibias above vss each mended some decks and broke others. Changing reltol after a breakpoint and resuming the transient has no effect, because ngspice reads the tolerances when the analysis starts. This is listed in signoff/pending until the shifters' bias chain is redrawn for power-down.
 
 ### The logic flow failed under a parallel make
 
