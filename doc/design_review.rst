@@ -152,7 +152,7 @@ The figures of R21 to R30 come from ``signoff run signoff/inctia.toml`` after th
      - Above about 165 uA of balanced photocurrent, half the tail, the outputs cannot sink the current: 400 uA in the second range (ten times its full scale) drove inp to 7.55 V and inn to -0.95 V and gave -3.93 V of differential output for a positive current at tt.
      - serious
      - An anti-parallel pair of sg13_hv_pmos diodes (20/0.4 um, each well on its source) between inp and inn (xschem/input_clamp.sch), off in normal use. Cf trimmed from 0.33 to 0.32 pF to pay for its capacitance at the slow and hot crossing. NMOS diodes and dpantenna diodes held 1.06 to 1.32 V at 235 uA and reversed the sign (design notes).
-     - Project rows in both ranges at every corner, signoff run: the step after the pulse settles in 30.9 / 28.5 / 31.4 ns (first range) and 17.6 / 18.8 / 18.1 ns (second) at tt / slow_cold / fast_hot; common mode back within 0.051 us and 0.027 us at most; the summing nodes keep 0.80 V and 0.90 V or more to the rails; the output keeps its sign by 1.44 V and 0.087 V or more. Stress at 3.6 V with 400 uA in the second range: 2.744 V VGS and 3.074 V VDS at most. Bandwidth 58.96 MHz and noise 6.901 nA rms at tt (57.59 and 6.849 before), 41.6 MHz at the slow and hot crossing. A scratch sweep at the three corners keeps the sign up to 600 uA in the second range and to 400 uA in the first, and the summing nodes inside the supply up to 2 mA in the second range. Planted fault missing_input_clamp caught by overload_sign_range2. ``make crossings``: the summing nodes stay 0.75 V or more inside the supply at every crossing, but 400 uA reverses the output at the cold crossings with bcs or typical passives (-0.157 V at ff, bcs, 3.6 V, -40 C, -0.029 and -0.057 V at the other two), because the clamp's threshold is highest there and Rfb lowest; clamps of 40 and 80 um left -0.100 and -0.021 V. The fast and cold crossing is a row of the signoff run (-0.159 V), recorded as out of reach with three attempts. Closed at the named corners, open at those crossings.
+     - Project rows in both ranges at every corner, signoff run: the step after the pulse settles in 30.9 / 28.5 / 31.4 ns (first range) and 17.6 / 18.8 / 18.1 ns (second) at tt / slow_cold / fast_hot; common mode back within 0.051 us and 0.027 us at most; the summing nodes keep 0.80 V and 0.90 V or more to the rails; the output keeps its sign by 1.44 V and 0.087 V or more. Stress at 3.6 V with 400 uA in the second range: 2.744 V VGS and 3.074 V VDS at most. Bandwidth 58.96 MHz and noise 6.901 nA rms at tt (57.59 and 6.849 before), 41.6 MHz at the slow and hot crossing. A scratch sweep at the three corners keeps the sign up to 600 uA in the second range and to 400 uA in the first, and the summing nodes inside the supply up to 2 mA in the second range. Planted fault missing_input_clamp caught by overload_sign_range2. ``make crossings``: the summing nodes stay 0.75 V or more inside the supply at every crossing, but 400 uA reverses the output at three of its cold crossings (-0.157 V at ff, bcs, 3.6 V, -40 C, -0.029 and -0.057 V at the other two), because the clamp's threshold is highest there and Rfb lowest; clamps of 40 and 80 um left -0.100 and -0.021 V. The fast and cold crossing is a row of the signoff run (-0.159 V), recorded as out of reach with three attempts. Closed at the named corners; open at those crossings and at -40 C at tt with typical passives (3.3 and 3.6 V) and ss with wcs passives (3.6 V), which neither run covers.
    * - R22
      - cmfb's xcfa held 3.218 V of VDS in DC (3.248 V in the stress run) at ss, -40 C, 3.6 V.
      - moderate

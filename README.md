@@ -21,7 +21,7 @@ A second range of about 5 kOhm switches a branch of rppd and cap_cmim in paralle
   bias   takes 10 uA on ibias and makes vbp, vbnc, vbpc, vrefn and vrefp
 ```
 
-A current that flows into inp and out of inn leaves through the feedback resistors, so V(outp) - V(outn) is about 2 (Rf - 1/gm) times the current. Rf is 10.5 kOhm of rsil a side, shunted by 0.32 pF. An anti-parallel pair of PMOS diodes between inp and inn, off in normal use, carries what the outputs cannot sink under an overload, so that the summing nodes stay inside the supply and the output keeps its sign.
+A current that flows into inp and out of inn leaves through the feedback resistors, so V(outp) - V(outn) is about 2 (Rf - 1/gm) times the current. Rf is 10.5 kOhm of rsil a side, shunted by 0.32 pF. An anti-parallel pair of PMOS diodes between inp and inn, off in normal use, carries what the outputs cannot sink under an overload, so that the summing nodes stay inside the supply and, at tt, slow_cold and fast_hot, the output keeps its sign.
 
 | block | kind | file |
 |---|---|---|

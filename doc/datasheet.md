@@ -8,7 +8,7 @@ The amplifier is a telescopic cascode OTA with gain-boosted NMOS and PMOS cascod
 
 In the second range a branch of about 3.8 kOhm of rppd with a 0.74 pF cap_cmim shunt is switched in parallel with each feedback network. The branch is rppd rather than rsil because it sets most of the parallel resistance, and rppd's small temperature coefficient keeps the second range inside its window on the typical sheet at both temperature ends. The switch is an sg13_hv NMOS (40/0.6 um) at the summing-node end of the branch, so it sits at vcm in both halves and has the same on-resistance on both sides. A level shifter with a cascoded latch and driver raises the controller's range output to a gate swing from vss to vdd. Its cascodes are biased from vdd alone, so no device sees more than 3.3 V at a 3.6 V supply whatever vddl is, and while vddl is absent it holds the switch off, so the amplifier comes up in the first range. Keepers of about 10 nA hold each of its nodes that the latch would otherwise leave to leakage. It draws 0.36 to 1.9 uA from vdd (tia_supply at slow_cold and fast_hot in the same run) and only leakage from vddl.
 
-Each output can sink or source at most half the tail, about 165 uA. A larger photocurrent flows through an anti-parallel pair of sg13_hv PMOS diodes between inp and inn (20/0.4 um each, its well on its source), which holds the summing nodes inside the supply and close enough together that the output keeps the photocurrent's sign. In normal use the two nodes differ by millivolts and the clamp is off: it adds about 76 fF a side of differential capacitance and 0.06 nA rms of noise at tt (noise_shares), and Cf is trimmed to 0.32 pF to pay for its capacitance.
+Each output can sink or source at most half the tail, about 165 uA. A larger photocurrent flows through an anti-parallel pair of sg13_hv PMOS diodes between inp and inn (20/0.4 um each, its well on its source), which holds the summing nodes inside the supply and close enough together that, at tt, slow_cold and fast_hot, the output keeps the photocurrent's sign (not at every cold crossing; see Overload). In normal use the two nodes differ by millivolts and the clamp is off: it adds about 76 fF a side of differential capacitance and 0.06 nA rms of noise at tt (noise_shares), and Cf is trimmed to 0.32 pF to pay for its capacitance.
 
 tia_amp holds devices only, with no probe, ammeter or wire load, so a top-level netlist uses it as it is and its layout can be compared with it by LVS. The benches that open a loop or read a block's supply current run on a copy of the same level with zero-volt probes added, which `make unit` compares with tia_amp instance by instance. The OTA's open-loop gain is read at the ports: a 10 Hz current is driven into each input and drawn out of the opposite output, so that the outputs deliver none, and V(outp, outn) over V(inp, inn) is the gain.
 
@@ -43,7 +43,7 @@ The controller is 23 standard cells after synthesis, 9 of them flip-flops. In th
 
 ## Electrical characteristics
 
-Conditions: photodiode model of 1 pF and 50 Ohm on each input, 1 pF on each output, vcm at 1.5 V through 1 kOhm, 10 uA on ibias. tt is tt, 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C with wcs passives and vddl 1.08 V; fast_hot is ff, 3.6 V, 85 C with bcs passives and vddl 1.32 V.
+Conditions: photodiode model of 1 pF and 50 Ohm on each input, 1 pF on each output, vcm at 1.5 V through 1 kOhm, 10 uA on ibias from an ideal source, with 10 MOhm from vdd to ibias beside it. tt is tt, 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C with wcs passives and vddl 1.08 V; fast_hot is ff, 3.6 V, 85 C with bcs passives and vddl 1.32 V.
 
 Every figure below comes from `signoff run signoff/inctia.toml` (`make signoff`) after the input clamp was added, with ota_amp simulated from its extracted layout (Magic, capacitance only) and cmfb, bias, the input clamp, the feedback networks, the switches and the level shifter from their schematics with estimated wire loads, and with no shunt on any node. signoff marks such a figure "on the schematic", because those blocks are not drawn yet. The second range's branch is present and switched off in the first range.
 
@@ -73,7 +73,7 @@ Every figure below comes from `signoff run signoff/inctia.toml` (`make signoff`)
 
 Offset is untrimmed. The common-mode loop crosses over at 26.9 MHz at tt (26.0 to 27.1 MHz over the three corners, cm_loop by Tian's method with the loop broken at the probe between cmfb and the loads). Over 30 mismatch samples at tt the output common mode settles within 50 mV of 1.5 V in every sample.
 
-The supply-ramp row times the common mode from the end of a 1 us ramp of vdd and ibias together, and it reads 0 us because the loop has settled before the ramp ends. The two rows below it are timed from the later of vdd reaching 3.0 V and ibias reaching 10 uA, to the time after which the common mode stays within 50 mV of 1.5 V. In the first, vdd and ibias rise together in 10 ns (tia_startup_fast). In the second, vdd rises in 10 ns and ibias follows 5 us later (tia_startup_late). The whole-band output noise was run with `signoff sim signoff/inctia.toml tia_noise_band --corner tt,slow_cold,fast_hot` on the netlists of the same run, not in the run itself. Each booster loop overshoots by 3.5 % or less after a step on its reference, and the common mode by 7.0 % or less after a 20 mV step on vcm.
+The supply-ramp row times the common mode from the end of a 1 us ramp of vdd and ibias together, and it reads 0 us because the loop has settled before the ramp ends. The two rows below it are timed from the later of vdd reaching 3.0 V and ibias reaching 10 uA, to the time after which the common mode stays within 50 mV of 1.5 V. In the first, vdd and ibias rise together in 10 ns (tia_startup_fast). In the second, vdd rises in 10 ns and ibias follows 5 us later (tia_startup_late). The bench's 10 MOhm from vdd already carries a small current into ibias before its source arrives, so where ibias is truly absent until then, the common mode takes longer than this row gives. The whole-band output noise was run with `signoff sim signoff/inctia.toml tia_noise_band --corner tt,slow_cold,fast_hot` on the netlists of the same run, not in the run itself. Each booster loop overshoots by 3.5 % or less after a step on its reference, and the common mode by 7.0 % or less after a 20 mV step on vcm.
 
 At tt, cmfb draws 0.210 mA, bias 0.060 mA, the level shifter 0.94 uA and the input clamp nothing beside the OTA's 0.440 mA; the remaining 0.010 mA is the bench's 10 uA on ibias, which the supply current includes (tia_supply).
 
@@ -104,7 +104,7 @@ The kit rates sg13_hv gates at 3.3 V. The stress benches run at 3.6 V at every c
 
 ## Overload
 
-A tap photodiode can carry ten times full scale while the link starts: 100 uA in the first range and 400 uA in the second. The outputs can sink or source at most about 165 uA each, half the tail, so in the second range the input clamp carries the rest. Once the outputs carry their largest current, the differential output is 2 Imax Rfb less the clamp's voltage, so it keeps the photocurrent's sign only while the clamp holds the summing nodes closer together than 2 Imax Rfb, about 0.9 V.
+A tap photodiode can carry ten times full scale while the link starts: 100 uA in the first range and 400 uA in the second. The outputs can sink or source at most about 165 uA each, half the tail, so in the second range the input clamp carries the rest. Once the outputs carry their largest current, the differential output is 2 Imax Rfb less the clamp's voltage, so it keeps the photocurrent's sign only while the clamp holds the summing nodes closer together than 2 Imax Rfb, about 0.9 V. The sign margin is the small difference of those two voltages, so it falls with the bias current that sets Imax, and it is smaller with exactly 10 uA on ibias than with the benches' 10 MOhm beside the source (Conditions).
 
 | figure, 200 ns pulse of ten times full scale | first range, 100 uA | second range, 400 uA | limit |
 |---|---|---|---|
@@ -113,9 +113,9 @@ A tap photodiode can carry ten times full scale while the link starts: 100 uA in
 | settling of the normal step 60 ns after the pulse (ns) | 31.4 | 18.8 | 60 or less |
 | output common mode back within 50 mV (us) | 0.051 | 0.027 | 2 or less |
 
-Each figure is the worst of tt, slow_cold and fast_hot (tia_overload and tia_overload_range2 in the same run). In the first range one output falls near 0.2 V during the pulse, and a clamp on vcmfb keeps the common-mode loop from winding up. The second range's sign margin is least at tt.
+Each figure is the worst of tt, slow_cold and fast_hot (tia_overload and tia_overload_range2 in the same run). In the first range one output falls near 0.2 V during the pulse, and a clamp on vcmfb keeps the common-mode loop from winding up. The second range's sign margin is least at tt. At -40 C, 400 uA in the second range reverses the output at tt with typical passives at 3.3 V and 3.6 V and at ss with wcs passives at 3.6 V, as well as at the crossings that the table in Temperature, sheet and process crossings marks missed.
 
-Larger currents were tried once in scratch copies of the same decks at the three corners. The first range keeps the summing nodes 0.53 V or more inside the supply and the output's sign at 400 uA, forty times its full scale, and the normal step after 200 uA settles within 45.6 ns. The second range keeps the sign at 600 uA (by 24 mV at tt) and reverses it at 1 mA at tt and fast_hot (by 78 and 61 mV), while its summing nodes stay 0.59 V or more inside the supply up to 2 mA. So the largest photocurrent that inctia takes with every figure above held is 400 uA in the first range and 600 uA in the second. Gate stress was run at 100 uA in the first range and 400 uA in the second only.
+Larger currents were tried once in scratch copies of the same decks at the three corners. The first range keeps the summing nodes 0.53 V or more inside the supply and the output's sign at 400 uA, forty times its full scale, and the normal step after 200 uA settles within 45.6 ns. The second range keeps the sign at 600 uA (by 24 mV at tt) and reverses it at 1 mA at tt and fast_hot (by 78 and 61 mV), while its summing nodes stay 0.59 V or more inside the supply up to 2 mA. So the largest photocurrent that inctia takes with every figure above held at the three named corners is 400 uA in the first range and 600 uA in the second. Gate stress was run at 100 uA in the first range and 400 uA in the second only.
 
 ![overload](plots/overload.png)
 
@@ -141,7 +141,7 @@ The table comes from `make crossings` (crossings/crossings.toml), which simulate
 | ff, -40 C, 3.6 V, typical passives | 16.04 | 72.4 | 7.4 | 25.8 | 4.61 | -0.057 (missed) |
 | ff, 85 C, 3.6 V, typical passives | 24.0007 (missed) | 50.7 | 5.8 | 35.1 | 5.18 | 0.240 |
 
-Against the run before the clamp, the bandwidth rose by about 1.5 MHz at the slow end (41.42 MHz at ss, 85 C, wcs, against 39.88) because Cf was trimmed, the overshoot rose by up to 1.5 points (11.6 % at ss, -40 C, bcs), and the transimpedance moved by 0.05 % or less. The typical sheet now spans 16.0004 to 24.0007 kOhm, 0.7 Ohm over the window at ff, 85 C. At the cold crossings with bcs or typical passives, the input clamp's threshold is highest and the second range's Rfb lowest, so 400 uA reverses the output by up to 0.16 V. Widening the clamp four times only halves that (recorded attempts in signoff/attempts), and the fast and cold crossing is a row of the signoff run, recorded as out of reach. At every crossing the summing nodes stay 0.75 V or more inside the supply, the step after either overload settles within 49.2 ns (ss, 85 C, wcs), the OTA gain stays at 104.8 dB or more, the common-mode loop keeps 72.1 degrees of phase margin, and every device of ota_amp keeps 68 mV or more of VDS - VDSAT (op_report).
+Against the run before the clamp, the bandwidth rose by about 1.5 MHz at the slow end (41.42 MHz at ss, 85 C, wcs, against 39.88) because Cf was trimmed, the overshoot rose by up to 1.5 points (11.6 % at ss, -40 C, bcs), and the transimpedance moved by 0.05 % or less. The typical sheet now spans 16.0004 to 24.0007 kOhm, 0.7 Ohm over the window at ff, 85 C. At -40 C the input clamp's threshold is highest and the second range's Rfb lowest, so 400 uA reverses the output at several crossings, by up to 0.16 V at those of the table, and also at tt at 3.3 V and 3.6 V (Overload). Widening the clamp four times only halves that (recorded attempts in signoff/attempts), and the fast and cold crossing is a row of the signoff run, recorded as out of reach. At every crossing the summing nodes stay 0.75 V or more inside the supply, the step after either overload settles within 49.2 ns (ss, 85 C, wcs), the OTA gain stays at 104.8 dB or more, the common-mode loop keeps 72.1 degrees of phase margin, and every device of ota_amp keeps 68 mV or more of VDS - VDSAT (op_report).
 
 The crossings that temperature reaches from a named corner are also rows of `signoff run` with the extracted ota_amp: 27.41 kOhm and 41.6 MHz at ss, 85 C, 3.0 V, wcs, and 13.72 kOhm and -0.159 V of second-range overload sign at ff, -40 C, 3.6 V, bcs. The transimpedance figures and that sign stay unmet and are recorded as out of reach; the bandwidth is met. The typical sheet at tt gives 16.02 kOhm at -40 C and 23.98 kOhm at 85 C (extracted ota_amp).
 
@@ -190,7 +190,7 @@ tia_amp holds devices only, and its operating point solves with no shunt on any 
 .nodeset v(ibias)=0.9 v(inp)=1.5 v(inn)=1.5 v(outp)=1.5 v(outn)=1.5
 ```
 
-Feed ibias from a source that cannot rise above vdd, as a PMOS mirror cannot. An ideal 10 uA current source drives ibias to about 100 V in the first Newton step, where the device models give no number, so the benches put a diode from ibias to vdd beside their ideal source. It is reverse biased by about 2 V at the operating point.
+Feed ibias from a source that cannot rise above vdd, as a PMOS mirror cannot. An ideal 10 uA current source drives ibias to about 100 V in the first Newton step, where the device models give no number, so the benches put a diode from ibias to vdd beside their ideal source, and 10 MOhm from vdd to ibias beside both. The diode is reverse biased by about 2 V at the operating point. The datasheet's figures are taken with the 10 MOhm in place.
 
 With these two, nearly every deck of the project solves its operating point directly at every corner. At ss and -40 C a few still fall back to ngspice's transient operating point (booster_step, the spare-network deck op_spare and the function bench tia_function in the last run), whose default steps of 100 ns can stop on "timestep too small". The configurations set `optran 1 1 1 1n 2u 0` in .spiceinit, which reaches the same solution as a direct one. Do not add rshunt or raise gmin, because either hides a floating node.
 
