@@ -190,7 +190,7 @@ tia_amp holds devices only, and its operating point solves with no shunt on any 
 .nodeset v(ibias)=0.9 v(inp)=1.5 v(inn)=1.5 v(outp)=1.5 v(outn)=1.5
 ```
 
-Feed ibias from a source that cannot rise above vdd, as a PMOS mirror cannot. An ideal 10 uA current source drives ibias to about 100 V in the first Newton step, where the device models give no number, so the benches put a diode from ibias to vdd beside their ideal source, and 10 MOhm from vdd to ibias beside both. The diode is reverse biased by about 2 V at the operating point. The datasheet's figures are taken with the 10 MOhm in place.
+Feed ibias from a source that cannot rise above vdd, as a PMOS mirror cannot. An ideal 10 uA current source drives ibias to about 100 V in the first Newton step, where the device models give no number, so the benches put a diode from ibias to vdd beside their ideal source, and 10 MOhm from vdd to ibias beside both. The diode is reverse biased by about 2 V at the operating point.
 
 With these two, nearly every deck of the project solves its operating point directly at every corner. At ss and -40 C a few still fall back to ngspice's transient operating point (booster_step, the spare-network deck op_spare and the function bench tia_function in the last run), whose default steps of 100 ns can stop on "timestep too small". The configurations set `optran 1 1 1 1n 2u 0` in .spiceinit, which reaches the same solution as a direct one. Do not add rshunt or raise gmin, because either hides a floating node.
 
